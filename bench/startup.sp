@@ -14,11 +14,11 @@ xdut vin vref vout 0 ldo
 .tran 0.1u 160u 0 0.2u
 
 .control
-save v(vin) v(vout) v(xdut.xloop.pg) @n.xdut.xloop.xbias.xmout.nsg13_hv_pmos[ids] @n.xdut.xloop.xbias.xmstart.nsg13_hv_pmos[ids]
+save v(vin) v(vout) v(xdut.gate) @n.xdut.xloop.xbias.xmout.nsg13_hv_pmos[ids] @n.xdut.xloop.xbias.xmstart.nsg13_hv_pmos[ids]
 run
 let iref = @n.xdut.xloop.xbias.xmout.nsg13_hv_pmos[ids]
 let istart = @n.xdut.xloop.xbias.xmstart.nsg13_hv_pmos[ids]
-let headroom = v(vin) - v(xdut.xloop.pg)
+let headroom = v(vin) - v(xdut.gate)
 meas tran iref_end find iref at=160u
 meas tran istart_end find istart at=160u
 meas tran reference_up when iref=0.25u rise=1

@@ -2,12 +2,29 @@
 .include ldo_boost.spice
 .include ldo_comp.spice
 
-.subckt ldo_core vin vss ibias inp inn vout pg hold_n
+.subckt ldo_core vin vss ibias inp inn vout drive pg run
 
-XEA vin vss ibias inp inn nd n1 pg tailp tailn ldo_ea
-XBOOST vin vss nd n1 pg tailp ldo_boost
+XEA vin vss ibias inpf inn nd n1 drive tailp tailn ldo_ea
+XBOOST vin vss nd n1 drive tailp sense ldo_boost
 XCOMP vout nd n1 pg vss ldo_comp
 
-XMHOLD pg hold_n vin vin sg13_hv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ must outrun cm and the pass gate while vin ramps
+* run inverted
+XMRP run_n run vin vin sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRN run_n run vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* hold-off while run is low
+XMOFF drive run vin vin sg13_hv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ must outrun cm and the pass gate while vin ramps
+XMSENSE sense run_n vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ keeps the boost off
+
+* soft start
+* the pair sees the reference through xrss, and xcss is held empty until run
+* rises, so the output comes up along the rc rise and the boost stays in its
+* proportional range
+XRSS inp inpf vss rhigh w=0.5u l=340u $ about 1 Mohm
+XCSS inpf vss cap_cmim w=51.6u l=51.6u $ 4 pF, 4 us with xrss
+XMSS inpf run_n vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, its leakage through xrss stays below 0.1 mV
+
+XWRUN run_n vss cparasitic c=20f
+XWINPF inpf vss cparasitic c=20f
 
 .ends ldo_core

@@ -1,4 +1,4 @@
-.subckt ldo_ea vin vss ibias inp inn nd n1 pg tailp tailn
+.subckt ldo_ea vin vss ibias inp inn nd n1 drive tailp tailn
 
 * bias mirror
 XMBIAS ibias ibias vss vss sg13_hv_nmos w=30u l=6u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ three fingers, weak inversion
@@ -13,8 +13,8 @@ XM3 nd nd vin vin sg13_hv_pmos w=40u l=4u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8
 XM4 n1 nd vin vin sg13_hv_pmos w=40u l=4u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u $ matches xm3
 
 * stage 2
-XM5 pg n1 vin vin sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one xm3 finger, so its vsg equals the mirror's at 0.1 uA
-XM6 pg ibias vss vss sg13_hv_nmos w=6u l=6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ a fifth of the bias diode, 0.1 uA
+XM5 drive n1 vin vin sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one xm3 finger, so its vsg equals the mirror's at 0.1 uA
+XM6 drive ibias vss vss sg13_hv_nmos w=6u l=6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ a fifth of the bias diode, 0.1 uA
 
 * wire loads
 XWND nd vss cparasitic c=20f
