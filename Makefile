@@ -1,5 +1,5 @@
 CONFIG  := signoff/ldo.toml
-BENCHES := iq vout regulation dropout loopgain loadstep line startup psrr
+BENCHES := iq vout regulation dropout loopgain loadstep line startup psrr dip release edges
 CORNERS := tt ss ff
 BENCH   ?=
 CORNER  ?= tt

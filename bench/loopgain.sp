@@ -1,4 +1,4 @@
-ldo loop gain from 10 ua to 5 ma
+ldo loop gain from 10 ua to 5 ma at two breaks
 
 .include ../spice/ldo.spice
 .include fixture.spice
@@ -10,19 +10,22 @@ xcload vout 0 bench_cload
 * does not drag the output far below ground; at 1.2 v it is an ideal sink
 .param iload=10u
 bload vout 0 i={iload} * min(1, max(0, v(vout)))
-xdut vin vref vout 0 vfb inn ldo_loop
+xdut vin vref vout 0 vfb inn drive pg ldo_loop
 
-* middlebrook double injection at the break between vfb and inn
-vinject inn vfb dc 0 ac 1
-iinject 0 vfb dc 0 ac 0
-
+* middlebrook double injection at each break
+* the feedback break leaves the cc loop through nd closed, and the pass-gate
+* break opens both loops, so the margin is judged at each
+vbreak1 inn vfb dc 0 ac 0
+ibreak1 0 vfb dc 0 ac 0
+vbreak2 pg drive dc 0 ac 0
+ibreak2 0 drive dc 0 ac 0
 
 .control
 * The operating point comes from a 200 us transient from a supply step, so the
 * self-biased reference and the hold-off start as they do at power-up. Newton
 * iteration and stepping found non-regulating solutions at some corners.
 optran 0 0 0 100n 200u 0
-save vout vfb inn i(vinject)
+save vout vfb inn drive pg i(vbreak1) i(vbreak2)
 foreach load 10u 50u 300u 1m 5m
   alterparam iload = $load
   reset
@@ -36,35 +39,47 @@ foreach load 10u 50u 300u 1m 5m
     set regulating = 1
   end
 
-  alter vinject acmag = 1
-  alter iinject acmag = 0
-  ac dec 40 1 1g
-  let voltage_gain = -v(vfb) / v(inn)
-  set voltage_plot = $curplot
-  alter vinject acmag = 0
-  alter iinject acmag = 1
-  ac dec 40 1 1g
-  let current_gain = (1 + i(vinject)) / (-i(vinject))
-  let voltage_gain = {$voltage_plot}.voltage_gain
-  let gain = (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
-  let gain_db = db(gain)
-  let phase_deg = 180 / pi * cph(gain)
+  * break 1 at vfb/inn, break 2 at drive/pg
+  foreach break 1 2
+    set forward = inn
+    set return = vfb
+    if $break = 2
+      set forward = pg
+      set return = drive
+    end
 
-  meas ac ugf_hz when gain_db=0 fall=1
-  meas ac phase_at_ugf find phase_deg at=ugf_hz
-  let pm = 180 + phase_at_ugf
-  let dc_gain = gain_db[0]
-  if $regulating > 0
-    echo "pm_deg = $&pm"
-  else
-    echo "operating point is not regulating at load $load"
-    echo "pm_deg = nan"
-  end
-  echo "dc_gain_db = $&dc_gain"
-  let lagging = phase_deg le -180
-  if vecmax(lagging) > 0
-    let gm = -vecmax(gain_db + 1000 * (lagging - 1))
-    echo "gm_db = $&gm"
+    alter vbreak$break acmag = 1
+    alter ibreak$break acmag = 0
+    ac dec 40 1 1g
+    let voltage_gain = -v($return) / v($forward)
+    set voltage_plot = $curplot
+    alter vbreak$break acmag = 0
+    alter ibreak$break acmag = 1
+    ac dec 40 1 1g
+    let current_gain = (1 + i(vbreak$break)) / (-i(vbreak$break))
+    let voltage_gain = {$voltage_plot}.voltage_gain
+    alter ibreak$break acmag = 0
+
+    let gain = (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
+    let gain_db = db(gain)
+    let phase_deg = 180 / pi * cph(gain)
+    meas ac ugf_hz when gain_db=0 fall=1
+    meas ac phase_at_ugf find phase_deg at=ugf_hz
+    let pm = 180 + phase_at_ugf
+    let dc_gain = gain_db[0]
+    echo "break $break at load $load"
+    if $regulating > 0
+      echo "pm_deg = $&pm"
+    else
+      echo "operating point is not regulating at load $load"
+      echo "pm_deg = nan"
+    end
+    echo "dc_gain_db = $&dc_gain"
+    let lagging = phase_deg le -180
+    if vecmax(lagging) > 0
+      let gm = -vecmax(gain_db + 1000 * (lagging - 1))
+      echo "gm_db = $&gm"
+    end
   end
 end
 .endc

@@ -308,6 +308,27 @@ proc measure::trough {time value {from ""}} {
     return [level min $time $value $from]
 }
 
+# time of the highest sample from a start time on
+proc measure::peak_time {time value {from ""}} {
+    check $time $value
+    if {$from eq ""} {
+        set from [lindex $time 0]
+    }
+    if {$from > [lindex $time end]} {
+        error [format "search starts at %g s, after the record ends at %g s" $from [lindex $time end]]
+    }
+
+    set best_time $from
+    set best [interpolate $time $value $from]
+    foreach t $time v $value {
+        if {$t >= $from && $v > $best} {
+            set best $v
+            set best_time $t
+        }
+    }
+    return $best_time
+}
+
 proc measure::level {function time value from} {
     check $time $value
     if {$from eq ""} {
@@ -385,4 +406,38 @@ proc measure::ramp_start {time value} {
         error [format "supply is already above %g at the start of the record" $threshold]
     }
     return [lindex $time [expr {$index - 1}]]
+}
+
+# The supply counts as away from its level once it is 0.1% below its final
+# value. The dip is returned as the time it leaves and the time it is back.
+proc measure::supply_dip {time value} {
+    check $time $value
+
+    set final [lindex $value end]
+    if {$final <= 0} {
+        error [format "supply ends at %g, so it has no dip" $final]
+    }
+    set level [expr {0.999 * $final}]
+
+    if {[lindex $value 0] >= $level} {
+        set up 0
+    } else {
+        set up [crossing $value $level rising 0]
+    }
+    if {$up < 0} {
+        error [format "supply never reaches %g" $level]
+    }
+    set down [crossing $value $level falling $up]
+    if {$down < 0} {
+        error [format "supply does not fall below %g after reaching it" $level]
+    }
+
+    set last $down
+    for {set i $down} {$i < [llength $value]} {incr i} {
+        if {[lindex $value $i] < $level} {
+            set last $i
+        }
+    }
+    return [list [crossing_time $time $value $level $down] \
+        [crossing_time $time $value $level [expr {$last + 1}]]]
 }

@@ -21,8 +21,17 @@ XMSENSE sense run_n vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.6
 * rises, so the output comes up along the rc rise and the boost stays in its
 * proportional range
 XRSS inp inpf vss rhigh w=0.5u l=340u $ about 1 Mohm
-XCSS inpf vss cap_cmim w=51.6u l=51.6u $ 4 pF, 4 us with xrss
+XCSS inpf css cap_cmim w=51.6u l=51.6u $ 4 pF, 4 us with xrss
 XMSS inpf run_n vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, its leakage through xrss stays below 0.1 mV
+XMSSC css run_n vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* soft-start feedforward
+* the charging current of xcss is copied into the nodes that the rising output
+* pushes through cm and cc, so the loop follows the soft start without slewing.
+* vout rises 1.2 times as fast as inpf, so the ratios are 1.2 cm/css and 1.2 cc/css.
+XMFD css css vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMFP drive css vss vss sg13_hv_nmos w=12u l=2u ng=6 as=2.04p ad=2.04p ps=14.04u pd=14.04u $ six units, 1.2 cm/css
+XMFN nd css vss vss sg13_hv_nmos w=6u l=2u ng=3 as=1.02p ad=1.02p ps=7.02u pd=7.02u $ three units, 1.2 cc/css
 
 XWRUN run_n vss cparasitic c=20f
 XWINPF inpf vss cparasitic c=20f

@@ -52,6 +52,21 @@ proc write_text {name text} {
     return $path
 }
 
+# waveform file in the layout that wrdata writes
+proc write_waveform {folder name names args} {
+    set channel [open [file join $folder $name] w]
+    puts $channel " [join $names "  "]"
+    set count [llength [lindex $args 0]]
+    for {set i 0} {$i < $count} {incr i} {
+        set fields {}
+        foreach column $args {
+            lappend fields [format %.8e [lindex $column $i]]
+        }
+        puts $channel " [join $fields "  "]"
+    }
+    close $channel
+}
+
 proc mv {volts} {
     format %.3f [expr {1e3 * $volts}]
 }
@@ -359,6 +374,22 @@ test trough-3 {search from a later time} -body {
     measure::trough {0 1 2 3 4 5} {0 -0.05 0 -0.03 0 0} 1.5
 } -result -0.03
 
+test peak-time-1 {time of the higher peak} -body {
+    measure::peak_time {0 1 2 3 4 5} {0 1.28 0 1.3 0 0}
+} -result 3
+
+test peak-time-2 {search from a later time} -body {
+    measure::peak_time {0 1 2 3 4 5} {0 1.3 0 1.25 0 0} 1.5
+} -result 3
+
+test peak-time-3 {falling record gives the start time} -body {
+    measure::peak_time {0 1 2} {3.0 2.0 1.0} 0.5
+} -result 0.5
+
+test peak-time-4 {start after the record fails} -body {
+    measure::peak_time {0 1 2} {3.0 2.0 1.0} 3
+} -returnCodes error -match glob -result {*after the record ends*}
+
 # settling on a 50 ns grid to 200 us
 
 set long_grid [timebase 50e-9 200e-6]
@@ -450,6 +481,35 @@ test ramp-5 {supply that stays at 0 V fails} -body {
     measure::ramp_start $times [piecewise {0 0 60e-6 0} $times]
 } -returnCodes error -match glob -result {supply ends at 0*}
 
+# supply dip on a 50 ns grid to 80 us
+
+set dip_grid [timebase 50e-9 80e-6]
+set dip_points {0 0 10e-6 2.5 30e-6 2.5 31e-6 0 41e-6 0 51e-6 2.5 80e-6 2.5}
+
+test dip-1 {fall and return at 0.1% below the final value} -body {
+    set vin [piecewise $dip_points $dip_grid]
+    lmap t [measure::supply_dip $dip_grid $vin] {us $t}
+} -result {30.001 50.990}
+
+test dip-2 {two dips span from the first fall to the last return} -body {
+    set vin [piecewise {0 0 10e-6 2.5 30e-6 2.5 31e-6 1.0 35e-6 1.0 36e-6 2.5
+        50e-6 2.5 51e-6 0 61e-6 0 71e-6 2.5 80e-6 2.5} $dip_grid]
+    lmap t [measure::supply_dip $dip_grid $vin] {us $t}
+} -result {30.002 70.990}
+
+test dip-3 {record that starts at the level} -body {
+    set vin [piecewise {0 1.5 20e-6 1.5 21e-6 1.0 31e-6 1.0 41e-6 1.5 80e-6 1.5} $dip_grid]
+    lmap t [measure::supply_dip $dip_grid $vin] {us $t}
+} -result {20.003 40.970}
+
+test dip-4 {supply without a dip fails} -body {
+    measure::supply_dip $dip_grid [piecewise {0 0 10e-6 2.5 80e-6 2.5} $dip_grid]
+} -returnCodes error -match glob -result {supply does not fall below*}
+
+test dip-5 {supply that ends at 0 V fails} -body {
+    measure::supply_dip $dip_grid [piecewise {0 0 10e-6 2.5 30e-6 2.5 31e-6 0 80e-6 0} $dip_grid]
+} -returnCodes error -match glob -result {supply ends at 0*}
+
 # post scripts
 
 test post-1 {loadstep figures from a case file} -body {
@@ -478,6 +538,45 @@ test post-4 {startup without its file fails} -body {
 test post-5 {startup on a garbled file fails} -body {
     lassign [run_post startup [case_folder garbled garbled.dat startup.dat]] status output message
     list $status $output [string match {startup post: *'-nan' in column v(vout) is not a number} $message]
+} -result {1 {} 1}
+
+test post-6 {dip figures from a synthetic waveform} -body {
+    set times [timebase 50e-9 230e-6]
+    set vin [piecewise {0 0 10e-6 2.5 30e-6 2.5 31e-6 0 41e-6 0 51e-6 2.5 230e-6 2.5} $times]
+    set vout [piecewise {0 0 20e-6 1.2 30e-6 1.2 31e-6 0 41e-6 0 52e-6 1.3 60e-6 1.2 230e-6 1.2} $times]
+    set folder [case_folder dip]
+    write_waveform $folder dip.dat {time v(vin) v(vout)} $times $vin $vout
+    lassign [run_post dip $folder] status output message
+    set result [figures $output]
+    list $status [dict get $result vout_peak_v] [dict get $result vout_low_v] \
+        [format %.2f [dict get $result settle_us]]
+} -result {0 1.3 0 8.05}
+
+test post-7 {release figures ignore the dip at the load step} -body {
+    set times [timebase 50e-9 80e-6]
+    set load [piecewise {0 0 20e-6 0 21e-6 -3e-3 40e-6 -3e-3 41e-6 -50e-6 80e-6 -50e-6} $times]
+    set vout [piecewise {0 1.2 21e-6 1.0 25e-6 1.2 40e-6 1.2 42e-6 1.29 46e-6 1.15
+        50e-6 1.2 80e-6 1.2} $times]
+    set folder [case_folder release]
+    write_waveform $folder release.dat {time v(vout) i(vload)} $times $vout $load
+    lassign [run_post release $folder] status output message
+    set result [figures $output]
+    list $status [dict get $result vout_peak_v] [dict get $result vout_low_v]
+} -result {0 1.29 1.15}
+
+test post-8 {release without a falling load fails} -body {
+    set times [timebase 50e-9 80e-6]
+    set load [piecewise {0 0 20e-6 0 21e-6 3e-3 80e-6 3e-3} $times]
+    set vout [piecewise {0 1.2 80e-6 1.2} $times]
+    set folder [case_folder held]
+    write_waveform $folder release.dat {time v(vout) i(vload)} $times $vout $load
+    lassign [run_post release $folder] status output message
+    list $status $output $message
+} -result {1 {} {release post: load is never released}}
+
+test post-9 {dip without its file fails} -body {
+    lassign [run_post dip [case_folder nothing]] status output message
+    list $status $output [string match {dip post: waveform file *dip.dat does not exist} $message]
 } -result {1 {} 1}
 
 file delete -force $scratch

@@ -91,7 +91,7 @@ bash .ci/run                            # installs tcl and tcllib, then runs mak
 make sim BENCH=loadstep CORNER=ss       # one testbench at one corner
 ```
 
-`make check` is the test command. It runs the measurement tests (tclsh tests/run.tcl) and then `signoff run` on every configuration in signoff/. The benches are iq, vout, regulation, dropout, loopgain, loadstep, line, startup and psrr, and the corners are tt, ss and ff.
+`make check` is the test command. It runs the measurement tests (tclsh tests/run.tcl) and then `signoff run` on every configuration in signoff/. The benches are iq, vout, regulation, dropout, loopgain, loadstep, line, startup, psrr, dip, release and edges, and the corners are tt, ss and ff.
 
 | Tool | Use |
 |---|---|
