@@ -3,7 +3,10 @@ ldo dropout at 5 ma
 .include ../spice/ldo.spice
 .include fixture.spice
 
-vin vin 0 dc {vdd}
+* the supply falls at 0.05 mV/us, slow enough to read within about 1 mV of the
+* static dropout. a dc sweep is not used because the supply-level latch has two
+* dc solutions between 1.1 and 1.3 V and the solver can jump to the off one.
+vin vin 0 pwl(0 0 10u {vdd} 100u {vdd} 120u 1.4 {120u + 5m} 1.15)
 xvref vref 0 bench_vref
 xcload vout 0 bench_cload
 * current load that fades out below 1 v, so that the transient operating point
@@ -13,23 +16,17 @@ bload vout 0 i={iload} * min(1, max(0, v(vout)))
 xdut vin vref vout 0 ldo
 
 .control
-* The operating points come from a 200 us transient from a supply step, so the
-* self-biased reference and the hold-off start as they do at power-up. The dc
-* sweep then follows the regulating solution down from 1.8 v point by point.
-optran 0 0 0 100n 200u 0
-
 * light load at the corner supply
-op
-let vout_light = v(vout)
-echo "vout_light_v = $&vout_light"
-let threshold = 0.99 * vout_light
+tran 1u 100u 0 1u
+meas tran vout_light_v find v(vout) at=100u
+let threshold = 0.99 * vout_light_v
 set threshold = "$&threshold"
 
-* 5 ma, supply stepped down in 2 mv
+* 5 ma from power-up, then the slow fall
 alterparam iload = 5m
 reset
-dc vin 1.8 1.1 -2m
-meas dc vin_drop when v(vout)=$threshold cross=1
+tran 1u 5.12m 0 5u
+meas tran vin_drop find v(vin) when v(vout)=$threshold fall=1 from=120u
 let dropout_mv = 1000 * (vin_drop - $threshold)
 echo "dropout_mv = $&dropout_mv"
 .endc

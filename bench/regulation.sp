@@ -15,7 +15,7 @@ iload vout 0 pwl(0 0 80u 0 81u 10u 130u 10u 131u 50u 180u 50u 181u 300u 230u 300
 .tran 0.1u 380u 0 0.2u
 
 .control
-save v(vout)
+save v(vout) @n.xdut.xloop.xcore.xboost.xmb3.nsg13_hv_nmos[ids]
 run
 meas tran v_10u avg v(vout) from=125u to=130u
 meas tran v_1m avg v(vout) from=275u to=280u
@@ -29,6 +29,13 @@ foreach window 125u 175u 225u 275u 325u 375u
   meas tran ripple pp v(vout) from=$window to=$window+5u
   let ripple_mv = 1000 * ripple
   echo "ripple_mv = $&ripple_mv"
+end
+
+* boost pull-down after each load step
+foreach step 80u 130u 180u 230u 280u 330u
+  meas tran boost_peak max @n.xdut.xloop.xcore.xboost.xmb3.nsg13_hv_nmos[ids] from=$step to=$step+20u
+  let boost_peak_ua = 1e6 * boost_peak
+  echo "boost_peak_ua = $&boost_peak_ua"
 end
 .endc
 

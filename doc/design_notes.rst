@@ -1,7 +1,56 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix taken. Figures of rejected options come from block testbenches run while the cells were sized (the loop with an ideal 0.5 uA bias, the reference with an NMOS diode load), which are not kept in the project. Figures of the design as it stands come from the sign-off run named in README.md (Results), or from ``signoff sim signoff/ldo.toml BENCH --corner CORNER`` where a testbench is named.
+Each entry is a failure met while the regulator was built, with its cause and the fix taken. Revision 2, which gives the pass gate large-signal control, is described first. Figures of rejected options come from block testbenches run while the cells were sized (the loop with an ideal 0.5 uA bias, the reference with an NMOS diode load), which are not kept in the project. Figures of the design as it stands come from the sign-off run named in README.md (Results), or from ``signoff sim signoff/ldo.toml BENCH --corner CORNER`` where a testbench is named.
+
+Revision 2
+----------
+
+The first cut regulated small-signal at every corner, but its pass gate was not under control in large signal. The gate (pg) is tied to the output by Cm, pulled down by stage 2 and by the boost, and pulled up by M5 only once n1 falls. Revision 2 keeps the five blocks and changes how the regulator starts, how stage 1 carries a supply slope and how the loop is judged.
+
+Sequencing
+   ldo_bias drives run to ldo_core. run is low while the reference is down (hold_n low), while VIN rises faster than about 0.045 V/us (the slope detector, 1 pF into a pre-biased diode against 60 nA), and until VIN has risen above 1.3 V (VIN over an rhigh divider against VREF, with a 4 us delay on the rising side). Once run is set, the divider tap moves and run is cleared only below 1.1 V. A latch sets run once all three allow it and holds it through later supply edges, so a slope alone never clears it. hold_n or the supply level clears it. When VIN collapses, XMREARM drags hold_n down with VIN, so the start-up device fires again on the return. hold_n stays inside ldo_bias.
+
+Hold-off
+   While run is low, XMOFF holds drive at VIN, and XMSENSE holds the boost's sense node at ground so that nothing fights the hold-off.
+
+Soft start
+   The pair sees the reference through XRSS (1 MOhm) into XCSS (4 pF), which run holds empty. Once run rises, the output follows the 4 us RC rise and the boost stays in its proportional range. The charging current of XCSS is mirrored into drive (1.2 Cm/Css) and into nd (1.2 Cc/Css), which are the currents that the rising output pushes through Cm and Cc, so the loop follows the soft start without slewing.
+
+Stage 1
+   The tail halves carry 2.5 uA each, so one half carries Cc times a 0.18 V/us supply slope (1.8 uA) at ss and -40 C. The tail devices are 2 um by 30 um units in moderate inversion, because Rs turns their mismatch into offset.
+
+Stage 2 and boost
+   The stage-2 sink is 0.33 uA (two 2u/30u units). The boost is that of the first cut: XMB1, half of XM3 at the same L, fires when n1 rises a share of the mirror current above nd, and XMB3 pulls drive down with up to 40 times the sensor current.
+
+Ports
+   ldo_core and ldo_loop have drive (the drains of stage 2, the boost, the hold-off and the soft-start feedforward) and pg (Cm and the pass gate). ldo joins them. ldo_bias has the ports vin, vref, vss, ibias and run, since the supply level is judged against VREF.
+
+Breaks
+   The loopgain testbench breaks the loop at vfb/inn and at drive/pg and prints pm_deg for each break at every load, so phase_margin judges both. The drive/pg break opens the Cc loop through nd as well.
+
+Ground current at tt is 10.1 uA (iq testbench, in the sign-off run of README.md, Results).
+
+Revision 2 attempts
+-------------------
+
+Boost
+   Four sensor variants were tried against the original XMB1, on the loadstep, regulation and iq testbenches. A current comparator of unit gain held no-load limit cycles of 69 to 112 mV and drew 11 to 16.6 uA. A gain of 4 drew 40 uA. An NMOS level shift of 0.7 V on the XMB1 gate made a hair trigger that oscillated at tt and 125 C. The comparator with M6 at 0.33 uA still cycled (about 200 mV) and drew 18 uA. The original XMB1 is kept. It fires at every corner, ss, -40 C and 1.5 V included (boost_peak_ua of the regulation testbench, 1.2 to 2.8 uA on the larger steps there, 12.9 uA on the loadstep step), with no limit cycle at no load (noload_ripple).
+
+Start-up
+   The soft start with the feedforward into drive and nd met both start-up rows at every corner. A shorter XRSS (240 um) raised the overshoot and was reverted. Raising M6 from 0.1 to 0.33 uA took the settling at ss, -40 C, 1.5 V and 5 mA from 53.7 to 44 us.
+
+Return from a dip to 1.0 V
+   The beta multiplier keeps running at 1.0 V, so run stayed high, the loop drove the pass gate to 0 V and the output followed VIN back up to 2.25 V (ss, 3.3 V, 125 C). A supply-level comparator was added to the run latch. Tripping at 1.3 V, it cut the output at 1.31 V in the dropout testbench, which then read 112 mV instead of the pass device's 50 to 75 mV, so the trip point is 1.15 V. A 7 us delay on its rising side added 3 us to the start-up at ss and 1.5 V. At 4 us it exposed a blind time of the slope detector: with its diode starting from 0 V, a return edge was seen only 2 us late, run set during the rise and the output reached 1.73 V (ff, 3.3 V, 125 C, dip testbench). The detector diode is now held at its threshold by 15 nA. Without hysteresis, a slow ramp through 20 Ohm of source resistance at 5 mA set run twice at ff on the way up and four times on the way down (run and clear each move VIN by the 100 mV of the load), so run is now set at 1.3 V and cleared at 1.1 V, and the same ramps set it once (one-off runs of the startup testbench with a 1 ms ramp to 2.5 V and back to 1.0 V, at ss and -40 C and at ff and 125 C). Between 1.1 and 1.3 V the latch has two DC solutions, and the DC sweep of the dropout testbench jumped to the off one at 1.264 V, so that testbench now lets VIN fall at 0.05 mV/us in a transient, which reads within 0.1 mV of the static sweep at tt. Dips to 0 V and to 1.0 V meet every dip row. A dip to 1.25 V does not clear run, and on the return the output reaches 2.09 V at ss, 3.3 V, 125 C and 5 mA (dip_overshoot, open), because the loop sits in dropout with the pass gate near 0 V and meets the return edge as on a supply edge.
+
+Supply edges
+   On a rise, Cm and Cc carry about 5.4 uA into the output (0.18 V/us against 13 uA of light load) while the pass gate lags by about 40 mV. On a fall, pg must fall with VIN, but only M6 pulls it down, so it is held above VIN by Cm and the drain junction and the pass device turns off. The mirror also passes the Cc current of the falling nd to n1, which turns M5 on and keeps the boost off. Attempts, on the edges testbench: Cn 14 pF with Rn 80 kOhm (1.54 V high, 0.50 V low, phase margin 39 degrees, undershoot 400 mV), 10 pF from VIN to pg (1.86 and 0.55 V), a faster pull-up of two series PMOS thresholds (no change) and M5 doubled (1.85 and 0.57 V). Both rows stay open. A fix needs a pull-down of pg that follows a falling VIN at Cm S (3.6 uA) and a capacitance of about Cc on n1 that does not slow the Cc loop.
+
+Load release
+   After a 5 mA to 10 uA release, the Cc path drives n1 down to about 0.77 V, M5 lifts pg to within 50 mV of VIN and the pass device turns off. The output then falls at about 0.13 V/us, and XMB1 fires only when n1 reaches VIN, about 3 us late. Attempts, on the release testbench: a pull-up boost (1.476 V peak, 1.016 V dip), M5 doubled (1.450 and 0.998 V), Cm of 30 pF (1.497 and 0.980 V) and a comparator boost (limit cycle). Both rows stay open.
+
+Cc-loop bound
+   (Cc/Cm) gm5 Rn is 1.52 at ff and 125 C (gm5 3.81 uS at 0.50 uA, Cc/Cm 0.5, Rn 800 kOhm), against 0.5. Rn of 80 kOhm with Cn 14 pF failed phase margin and undershoot. Rn of 250 kOhm with Cn 4.5 pF met the bound (0.48) and phase margin (56.8 degrees), but undershoot rose to 217 mV and the start-up settled in 52.5 us at ss (59 us at the supply ends). Rn of 400 kOhm with Cn 2.8 pF (bound about 0.76) settled in 47 to 53 us at ss with 1.267 V of overshoot. A larger Cn slows the unwinding of n1 after the soft start. Rn stays at 800 kOhm and the bound is open, and no ringing is seen in settled_ripple or noload_ripple.
 
 Compensation
 ------------
@@ -59,10 +108,10 @@ Late start
 Start-up latch on a fast step
    A 100 ns supply step left the start-up device on with 27 to 42 uA, because it flooded nbias and the sink on hold_n (then 1/50 of XM1) outran the pull-up (then 1/8 of XM4). The sink is 1/200 and the pull-up 1/4.
 
-Start-up overshoot
-------------------
+Start-up overshoot of the first cut
+-----------------------------------
 
-On a 10 us ramp to 2.5 V the output overshot to 1.50 to 1.67 V at every corner. Once hold_n releases pg, the pass device conducts and the output follows VIN. While VIN ramps at 0.25 V/us, nd follows VIN and Cc draws about Cc dVIN/dt (2.5 uA) out of nd. The mirror passes that current to n1, which exceeds the 2 uA tail, so n1 cannot fall and stage 2 cannot lift pg ahead of VIN. The row stays open after four attempts.
+On a 10 us ramp to 2.5 V the output overshot to 1.50 to 1.67 V at every corner. Once hold_n releases pg, the pass device conducts and the output follows VIN. While VIN ramps at 0.25 V/us, nd follows VIN and Cc draws about Cc dVIN/dt (2.5 uA) out of nd. The mirror passes that current to n1, which exceeds the 2 uA tail, so n1 cannot fall and stage 2 cannot lift pg ahead of VIN. The row stayed open after four attempts in the first cut.
 
 .. list-table::
    :header-rows: 1
@@ -78,9 +127,9 @@ On a 10 us ramp to 2.5 V the output overshot to 1.50 to 1.67 V at every corner. 
    * - Tail doubled to 4 uA, and with Cc cut to 5 pF
      - 1.49 and 1.45 V at tt
 
-A fix needs the start-up to stop depending on stage 2 slewing against the ramp, for example a soft start that holds stage 2 in regulation from the first volt, or a Cc return that does not follow VIN.
+A second cause was found later. The reference is up at a VIN of about 1.0 V, and XMHOLD then charges XCHOLD at about the slope of the ramp, so the hold-off never fully holds pg while the boost (output low, n1 high) sinks 9 to 26 uA against it. Revision 2 releases the pass gate through run only once VIN has stopped rising, holds the boost off while run is low and brings the output up along a soft start, which meets both start-up rows at every corner and temperature end.
 
-Slow recovery after load steps
-------------------------------
+Slow recovery after load steps in the first cut
+-----------------------------------------------
 
-After each load step the output recovers at about 3 mV/us once the boost has let go, because pg slews at about 0.1 uA into Cm. 45 to 50 us after the 3 mA to 5 mA step at ss and 1.5 V the output still moves by more than the 2 mV of the own settled_ripple row (regulation testbench, README.md, Results). The row is open.
+After each load step the output recovers at about 3 mV/us once the boost has let go, because pg slews at about 0.1 uA into Cm. 45 to 50 us after the 3 mA to 5 mA step at ss and 1.5 V the output still moves by more than the 2 mV of the own settled_ripple row (regulation testbench, README.md, Results). Stage 2 now sinks 0.33 uA and the tail halves carry 2.5 uA, and settled_ripple is met at every corner (README.md, Results).

@@ -1,4 +1,4 @@
-.subckt ldo_bias vin vss ibias run
+.subckt ldo_bias vin vref vss ibias run
 
 * beta multiplier
 XM1 nbias nbias vss vss sg13_hv_nmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ diode in weak inversion, long against dibl
@@ -23,14 +23,43 @@ XMREARM hold_n hold_n vin vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8
 
 * vin slope detector
 XCSLOPE vin slope cap_cmim w=25.8u l=25.8u $ 1 pF, 1 pF times the slope against the threshold below
+XMPRE slope pbias vin vin sg13_hv_pmos w=1u l=32u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 15 nA keeps xmdet at its threshold, so the detector answers at the start of a slow rise
 XMDET slope slope vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ diode, weak inversion lets go within a microsecond
 XMCMP quiet slope vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copies the slope current
-XMTH quiet pbias vin vin sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 60 nA, so slopes above 0.06 V/us hold run low
+XMTH quiet pbias vin vin sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 60 nA, so slopes above 0.045 V/us hold run low
+
+* supply level
+* the beta multiplier keeps running down to about 1 V, so a dip to that level
+* would leave run high with the pass gate driven to 0 V. vin is compared with
+* vref through a divider instead. run is set above 1.3 V and cleared below
+* 1.1 V, under the 1.23 to 1.27 V at which the pass device drops out at 5 mA.
+* the 200 mV of hysteresis covers 5 mA through a 40 ohm source. supply rises
+* through 30 nA into 0.15 pF, about 4 us, because pbias lags a fast rise.
+XRUP vin tap vss rhigh w=0.5u l=680u b=0 $ 2 Mohm, vin/1.3 at divided
+XRHY tap divided vss rhigh w=0.5u l=340u b=0 $ 1 Mohm
+XMHY vin run_n tap vin sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ shorts xrup while run is high, so run clears at 1.1 V
+XRDN divided vss vss rhigh w=0.5u l=3400u b=0 $ 10 Mohm
+XMU1 level divided tail vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMU2 mirror vref tail vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMU3 mirror mirror vin vin sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMU4 level mirror vin vin sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMUT tail nbias vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ a tenth of xm1, 50 nA
+XMUP ok level vin vin sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMUN ok level vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMWP ok_n ok vin vin sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMWN ok_n ok vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMVP supply ok_n feed vin sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMVF feed pbias vin vin sg13_hv_pmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 30 nA
+XMVN supply ok_n vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCSUP supply vss cap_cmim w=10u l=10u $ 0.15 pF
 
 * run latch
-* run_n = not(hold_n and (quiet or run)): set once the reference is up and vin
-* has stopped rising, kept through later supply edges, cleared with hold_n
-XMNA run_n hold_n latch vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* run_n = not(hold_n and supply and (quiet or run)): set once the reference is
+* up and vin has stopped rising, kept through later supply edges, cleared with
+* hold_n or supply
+XMNS run_n supply high vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPS run_n supply vin vin sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNA high hold_n latch vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNB latch quiet vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNC latch run vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPA run_n hold_n vin vin sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -45,4 +74,5 @@ XWNBIAS nbias vss cparasitic c=10f
 XWPBIAS pbias vss cparasitic c=10f
 XWHOLD hold_n vss cparasitic c=10f
 XWRUN run vss cparasitic c=50f $ runs to ldo_core
+XWVREF vref vss cparasitic c=20f $ vref runs past the level comparator to ldo_core
 .ends ldo_bias

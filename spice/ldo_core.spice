@@ -33,7 +33,4 @@ XMFD css css vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 XMFP drive css vss vss sg13_hv_nmos w=12u l=2u ng=6 as=2.04p ad=2.04p ps=14.04u pd=14.04u $ six units, 1.2 cm/css
 XMFN nd css vss vss sg13_hv_nmos w=6u l=2u ng=3 as=1.02p ad=1.02p ps=7.02u pd=7.02u $ three units, 1.2 cc/css
 
-XWRUN run_n vss cparasitic c=20f
-XWINPF inpf vss cparasitic c=20f
-
 .ends ldo_core

@@ -16,11 +16,4 @@ XM4 n1 nd vin vin sg13_hv_pmos w=40u l=4u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8
 XM5 drive n1 vin vin sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one xm3 finger, so n1 rests within 10 mV of nd with xm6 at 0.33 uA
 XM6 drive ibias vss vss sg13_hv_nmos w=4u l=30u ng=2 as=1.02p ad=0.68p ps=6.68u pd=4.34u $ two bias units, 0.33 uA
 
-* wire loads
-XWND nd vss cparasitic c=20f
-XWN1 n1 vss cparasitic c=20f
-XWTAILP tailp vss cparasitic c=10f
-XWTAILN tailn vss cparasitic c=10f
-XWBIAS ibias vss cparasitic c=20f
-
 .ends ldo_ea

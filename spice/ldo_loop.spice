@@ -5,7 +5,7 @@
 
 .subckt ldo_loop vin vref vout vss vfb inn drive pg
 
-XBIAS vin vss ibias run ldo_bias
+XBIAS vin vref vss ibias run ldo_bias
 XCORE vin vss ibias vref inn vout drive pg run ldo_core
 XPASS vin pg vout ldo_pass
 XDIV vout vfb vss ldo_div
