@@ -8,6 +8,13 @@ xvref vref 0 bench_vref
 xcload vout 0 bench_cload
 xdut vin vref vout 0 ldo
 
+* replica of the boost output device xmb3, driven from its gate and drain, so
+* that its current reads the same on the schematic and the extracted core
+ereplica_gate replica_gate 0 xdut.xloop.xcore.sense 0 1
+ereplica_drain replica_drain 0 xdut.gate 0 1
+vreplica replica_drain replica_sink dc 0
+xreplica replica_sink replica_gate 0 0 sg13_hv_nmos w=80u l=0.6u ng=8
+
 * loads of 10u 50u 300u 1m 3m 5m, each held 50 us
 iload vout 0 pwl(0 0 80u 0 81u 10u 130u 10u 131u 50u 180u 50u 181u 300u 230u 300u 231u 1m
 + 280u 1m 281u 3m 330u 3m 331u 5m 380u 5m)
@@ -15,7 +22,7 @@ iload vout 0 pwl(0 0 80u 0 81u 10u 130u 10u 131u 50u 180u 50u 181u 300u 230u 300
 .tran 0.1u 380u 0 0.2u
 
 .control
-save v(vout) @n.xdut.xloop.xcore.xboost.xmb3.nsg13_hv_nmos[ids]
+save v(vout) i(vreplica)
 run
 meas tran v_10u avg v(vout) from=125u to=130u
 meas tran v_1m avg v(vout) from=275u to=280u
@@ -33,7 +40,7 @@ end
 
 * boost pull-down after each load step
 foreach step 80u 130u 180u 230u 280u 330u
-  meas tran boost_peak max @n.xdut.xloop.xcore.xboost.xmb3.nsg13_hv_nmos[ids] from=$step to=$step+20u
+  meas tran boost_peak max i(vreplica) from=$step to=$step+20u
   let boost_peak_ua = 1e6 * boost_peak
   echo "boost_peak_ua = $&boost_peak_ua"
 end

@@ -27,9 +27,14 @@ Ports
    ldo_core and ldo_loop have drive (the drains of stage 2, the boost, the hold-off and the soft-start feedforward) and pg (Cm and the pass gate). ldo joins them. ldo_bias has the ports vin, vref, vss, ibias and run, since the supply level is judged against VREF.
 
 Breaks
-   The loopgain testbench breaks the loop at vfb/inn and at drive/pg and prints pm_deg for each break at every load, so phase_margin judges both. The drive/pg break opens the Cc loop through nd as well.
+   The loopgain testbench breaks the loop at vfb/inn and at drive/pg and prints pm_deg for each break at every load, so phase_margin judges both. The drive/pg break opens the Cc loop through nd as well. At vfb/inn the loop crosses over at 26 to 42 kHz with at least 81.9 degrees. At drive/pg it crosses over at 184 to 496 kHz with at least 50.4 degrees and 8.9 dB of gain margin, both worst at ss, -40 C, 3.3 V and 10 uA.
+
+   The circuit opened at drive/pg has no right-half-plane pole. Its return ratio, swept from 1 Hz to 1 GHz with continuous phase, is below 0 dB wherever its phase is at or beyond -180 degrees, so its Nyquist plot does not encircle -1, and the closed loop is stable (settled_ripple and noload_ripple). By the Nyquist criterion the opened loop then has no pole in the right half-plane. A pole-zero analysis of the opened circuit was tried once at tt and did not run, because with pg held at its operating point drive has a DC gain of about 25,000 and its operating point did not converge.
 
 Ground current at tt is 10.1 uA (iq testbench, in the sign-off run of README.md, Results).
+
+Crossings
+   The crossings of process against passives were run once outside the sign-off, from a copy of signoff/ldo.toml whose ss corner takes bcs passives and whose ff corner takes wcs passives, on the iq, vout, regulation, dropout, loopgain, loadstep and startup testbenches at both supply and temperature ends (``signoff sim`` on that copy). ss transistors at -40 and 125 C, and ff transistors at 1.5 V, are already part of every row. Every row those testbenches hold was met at both crossings, undershoot_stretch aside. The tightest figures were at ff with wcs passives: phase margin 48.3 degrees (3.3 V, -40 C), output accuracy 1.1677 V at 3 sigma (3.3 V, -40 C), start-up settling 43.0 us in the mismatch samples, and 11.7 uA of ground current. At ss with bcs passives the phase margin was 53.2 degrees and the output accuracy 1.2290 V.
 
 Revision 2 attempts
 -------------------

@@ -36,7 +36,7 @@ The plan was reviewed before any circuit existed, by working concrete cases thro
      - Before the reference starts, Cm pulls pg towards the output, so the pass device conducts early and the loop enters regulation from dropout.
      - costs margin on startup_overshoot
      - A PMOS in ldo_core holds pg at VIN while hold_n is low.
-     - startup testbench prints the largest VIN minus pg before the reference is up. It is above the 0.3 V aim at tt and ss, because the hold-off PMOS cannot conduct while VIN is below its threshold. startup_overshoot is missed at ff and listed in signoff/pending.
+     - startup testbench prints the largest VIN minus pg before the reference is up. It is above the 0.3 V aim at tt and ss, because the hold-off PMOS cannot conduct while VIN is below its threshold. Revision 2 holds drive at VIN through run and XMOFF, and startup_overshoot is met at every corner (C1).
    * - 6
      - A start-up NMOS of 1 by 0.6 um leaks 6 to 10 nA at ff and 125 C.
      - can block startup_device_off
@@ -46,7 +46,7 @@ The plan was reviewed before any circuit existed, by working concrete cases thro
      - A boost current of 0.2 uA drawn from one branch of stage 1 offsets the output by 10 to 40 mV.
      - can block output_accuracy
      - The boost sensor has zero gate-source voltage in steady state.
-     - vout testbench prints the standing current of the boost sensor in every sample (below 1 pA in the results). output_accuracy met.
+     - vout testbench prints the gate-source voltage of the boost sensor in every sample (README.md, Results). It is negative at every corner, so the sensor is off. output_accuracy met.
    * - 8
      - A four-port top cell ties vfb to inn inside an instance, so no testbench can break the loop, and the break drops the inn gate capacitance from vfb.
      - blocks the loopgain testbench
@@ -76,7 +76,7 @@ The plan was reviewed before any circuit existed, by working concrete cases thro
      - An inner loop through Cc can oscillate while the broken-loop phase margin looks good, and the undershoot and function rows would not see it.
      - can hide an unstable loop
      - The regulation testbench steps through 10 uA, 50 uA, 300 uA, 1 mA, 3 mA and 5 mA and prints the peak-to-peak output in the last 5 us of each load (ripple_mv).
-     - settled_ripple is a row of signoff/ldo.toml at every corner and both supply ends. It is missed at ss and 1.5 V by a slow, monotonic recovery after the 3 mA to 5 mA step, not by ringing, and is listed in signoff/pending.
+     - settled_ripple is a row of signoff/ldo.toml at every corner and both supply ends, met in revision 2 (C2).
    * - R3
      - A regulator that never reaches 1.2 V passes every start-up row, because settling is measured against its own final value.
      - hides a dead regulator
@@ -87,3 +87,118 @@ The plan was reviewed before any circuit existed, by working concrete cases thro
      - blocks start-up hold-off
      - ldo_bias and ldo_core have a port hold_n, low while the reference is off and at VIN once it is up. The PMOS is placed in ldo_core.
      - startup testbench: hold_n releases pg once the reference is up at every corner (reference_starts and startup_device_off met).
+
+Second round
+------------
+
+The first cut was measured on the schematic and its large-signal faults were traced (C1 to C7), and a second reading of the revision plan added R2-1 to R2-5. Figures are those of the sign-off run in README.md (Results) unless a testbench run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - C1
+     - On a 10 us ramp at ff the boost sinks 9 to 26 uA against the hold-off while XMHOLD charges XCHOLD at about the ramp's slope, so the pass device conducts early (1.445 V).
+     - blocks startup_overshoot
+     - run releases drive only once the reference is up and VIN has stopped rising. XMSENSE holds the boost off while run is low, and the output follows a soft start.
+     - startup rows at every corner and both temperature ends, startup_ends rows at 1.5 and 3.3 V, startup_mismatch rows. All met (highest peak 1.234 V, longest settling 45.4 us).
+   * - C2
+     - The boost peaks at 1.5 to 3 uA at ss, -40 C and 1.5 V, so recoveries take 30 us and the start-up settles in 66 us.
+     - blocks startup_settling and settled_ripple
+     - Stage-2 sink raised to 0.33 uA, tail halves to 2.5 uA.
+     - regulation testbench prints boost_peak_ua on each of its six steps. settled_ripple met (0.059 mV worst), noload_ripple met (0.29 mV).
+   * - C3
+     - A release from 5 mA reaches 1.40 to 1.55 V and then dips to 1.01 V.
+     - leaves the output range
+     - Four attempts (design notes, Load release).
+     - release_overshoot and release_dip, open (1.50 V, 1.015 V), in signoff/pending.
+   * - C4
+     - Supply edges reach the output (0.53 V on a 10 us fall at tt).
+     - leaves the output range
+     - Four attempts (design notes, Supply edges).
+     - supply_edge_high and supply_edge_low, open (1.96 V, 0.47 V), in signoff/pending.
+   * - C5
+     - The vfb/inn break leaves the Cc loop through nd closed.
+     - can hide an unstable loop
+     - Second break at drive/pg.
+     - loopgain testbench prints pm_deg at both breaks for every load. phase_margin met (50.4 degrees worst).
+   * - C6
+     - A dropout read on a 1 mV/us fall is up to 20 mV high.
+     - costs accuracy
+     - VIN falls at 0.05 mV/us in a transient.
+     - dropout testbench reads within 0.1 mV of a static sweep at tt. dropout met (74.6 mV worst).
+   * - C7
+     - The reference restarts after a dip only through drain junctions.
+     - can hide a start-up failure
+     - XMREARM drags hold_n down with VIN, and the supply level clears run below 1.1 V.
+     - dip rows at depths of 0 and 1.0 V, met (dip_reference at least 0.35 uA, dip_device_off at most 0.011 nA).
+   * - R2-1
+     - The mirror copies Cc dVIN/dt into n1 on a supply edge, more than the first cut's tail half.
+     - blocks the supply-edge rows and start-up
+     - Tail halves of 2.5 uA (Cc S is 1.8 uA at 0.18 V/us). Release only once VIN stops rising.
+     - start-up rows met. The residue (Cc - C_n1) S is not absorbed, and the supply-edge rows are open.
+   * - R2-2
+     - A break between ldo_core's pg and the pass gate leaves a positive loop through Cm closed.
+     - can hide a fault
+     - Ports drive and pg, joined in ldo.
+     - loopgain testbench breaks at drive/pg. phase_margin met. The opened circuit has no right-half-plane pole (design notes, Breaks).
+   * - R2-3
+     - The Cc loop has a flat gain (Cc/Cm) gm5 Rn above the Rn Cn corner.
+     - can block settled_ripple, hidden at no load
+     - Bound the gain at 0.5 or less, and print a no-load ripple.
+     - noload_ripple met (0.29 mV). The bound is 1.52 at ff and 125 C and stays open (cc_loop_bound in signoff/pending).
+   * - R2-4
+     - hold_n cannot also mean that VIN has stopped rising.
+     - blocks startup_device_off
+     - hold_n stays inside ldo_bias, run is its own port.
+     - startup_device_off and dip_device_off met.
+   * - R2-5
+     - A longer pass device quadruples its gate area.
+     - costs margin
+     - Not taken. The pass device stays at L of 0.5 um.
+     - loopgain at 10 uA and noload_ripple met.
+
+Revision 2 review
+-----------------
+
+The description of revision 2 in the design notes was read against the specification alone, hunting faults at limits, errors and mode changes. Its five findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - N1
+     - When run rises, the nd feedforward sinks about 3 uA before the output can move, and the pair carries no current until the soft-start node passes Vgs plus the tail's Vdsat, so the boost may slam pg down.
+     - can block the start-up rows
+     - None needed on the figures below.
+     - startup, startup_ends and startup_mismatch rows at every corner, both temperature ends, 10 uA and 5 mA. Met, highest peak 1.234 V, longest settling 45.4 us.
+   * - N2
+     - Once run is latched nothing limits the VIN slope. A rise from dropout (pass gate near 0 V) or a return from a dip that does not clear run reaches the output.
+     - can block a row
+     - Not fixed (design notes, Supply edges).
+     - supply_edge_high, and dip rows extended to a depth of 1.25 V. Both open (1.96 V and 2.09 V).
+   * - N3
+     - A dip into a band where the reference stops but run stays set would leave the rail dead.
+     - can hide a fault
+     - run clears below 1.1 V, above the level where the reference stops.
+     - dip rows at depths of 0, 1.0 and 1.25 V. dip_reference and dip_settling met at every depth (35.2 us worst).
+   * - N4
+     - With VREF missing, the supply-level compare passes at any VIN and run is set, so the output rests at an undefined level.
+     - can hide a fault
+     - Not fixed. VREF must be present before the regulator is loaded.
+     - one-off startup testbench runs with VREF at 0 V until 40 us. The output rests at 0.51 to 0.58 V at 10 uA and 125 C (ss and ff) and below 0.19 V at 5 mA. A late VREF then starts cleanly (peak 1.217 to 1.223 V, within 1% 8 to 18 us after its step).
+   * - N5
+     - Without hysteresis, a slow supply through a source resistance makes run chatter, because the load moves VIN across the trip point.
+     - costs margin
+     - run is set at 1.3 V and cleared at 1.1 V.
+     - one-off startup testbench runs with VIN rising to 2.5 V in 1 ms and falling to 1.0 V in 1 ms through 20 Ohm at 5 mA, at ss and -40 C and at ff and 125 C. One rising edge of run in each (two and six before the hysteresis).

@@ -37,8 +37,9 @@ if {[scan [slurp $wall_file] "%d %d" wall cores] != 2} {
 set extras {
     vout tail_vds_v "lowest drain voltage of the inp tail half, V"
     vout tail2_vds_v "lowest drain voltage of the inn tail half, V"
-    vout boost_standing_na "boost sensor standing current, nA"
+    vout boost_sensor_vsg_mv "boost sensor gate-source voltage at rest, mV"
     loadstep boost_peak_ua "boost peak pull-down current, uA"
+    regulation boost_peak_ua "boost peak pull-down current on the regulation steps, uA"
     loadstep overshoot_mv "overshoot on the 3 mA to 50 uA step, mV"
     loopgain ugf_hz "loop unity-gain frequency, Hz"
     loopgain gm_db "loop gain margin, dB"
