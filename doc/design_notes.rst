@@ -9,7 +9,7 @@ Revision 2
 The first cut regulated small-signal at every corner, but its pass gate was not under control in large signal. The gate (pg) is tied to the output by Cm, pulled down by stage 2 and by the boost, and pulled up by M5 only once n1 falls. Revision 2 keeps the five blocks and changes how the regulator starts, how stage 1 carries a supply slope and how the loop is judged.
 
 Sequencing
-   ldo_bias drives run to ldo_core. run is low while the reference is down (hold_n low), while VIN rises faster than about 0.045 V/us (the slope detector, 1 pF into a pre-biased diode against 60 nA), and until VIN has risen above 1.3 V (VIN over an rhigh divider against VREF, with a 4 us delay on the rising side). Once run is set, the divider tap moves and run is cleared only below 1.1 V. A latch sets run once all three allow it and holds it through later supply edges, so a slope alone never clears it. hold_n or the supply level clears it. When VIN collapses, XMREARM drags hold_n down with VIN, so the start-up device fires again on the return. hold_n stays inside ldo_bias.
+   ldo_bias drives run to ldo_core. run is low while the reference is down (hold_n low), while VIN rises faster than about 0.045 V/us (the slope detector, 1 pF into a pre-biased diode against 60 nA), and until VIN has risen above 1.45 V (VIN over an rhigh divider against VREF, with a 3 us delay on the rising side). A latch sets run once all three allow it and holds it through later supply edges, so a slope alone never clears it. hold_n clears it, and so does VIN falling below 1.3 V, because the divider tap moves while run is high. The clearing level lies above the 1.23 to 1.27 V at which the pass device drops out at 5 mA, so the loop never meets a rising supply from dropout. When VIN collapses, XMREARM drags hold_n down with VIN, so the start-up device fires again on the return. hold_n stays inside ldo_bias.
 
 Hold-off
    While run is low, XMOFF holds drive at VIN, and XMSENSE holds the boost's sense node at ground so that nothing fights the hold-off.
@@ -27,14 +27,14 @@ Ports
    ldo_core and ldo_loop have drive (the drains of stage 2, the boost, the hold-off and the soft-start feedforward) and pg (Cm and the pass gate). ldo joins them. ldo_bias has the ports vin, vref, vss, ibias and run, since the supply level is judged against VREF.
 
 Breaks
-   The loopgain testbench breaks the loop at vfb/inn and at drive/pg and prints pm_deg for each break at every load, so phase_margin judges both. The drive/pg break opens the Cc loop through nd as well. At vfb/inn the loop crosses over at 26 to 42 kHz with at least 81.9 degrees. At drive/pg it crosses over at 184 to 496 kHz with at least 50.4 degrees and 8.9 dB of gain margin, both worst at ss, -40 C, 3.3 V and 10 uA.
+   The loopgain testbench breaks the loop at vfb/inn and at drive/pg and prints pm_deg for each break at every load, so phase_margin judges both. The drive/pg break opens the Cc loop through nd as well. At vfb/inn the loop crosses over at 26 to 42 kHz with at least 81.9 degrees. At drive/pg it crosses over at 184 to 496 kHz with at least 50.4 degrees and 8.9 dB of gain margin on the schematic, both worst at ss, -40 C, 3.3 V and 10 uA, and with at least 46.1 degrees with the extracted core (Drawn core).
 
    The circuit opened at drive/pg has no right-half-plane pole. Its return ratio, swept from 1 Hz to 1 GHz with continuous phase, is below 0 dB wherever its phase is at or beyond -180 degrees, so its Nyquist plot does not encircle -1, and the closed loop is stable (settled_ripple and noload_ripple). By the Nyquist criterion the opened loop then has no pole in the right half-plane. A pole-zero analysis of the opened circuit was tried once at tt and did not run, because with pg held at its operating point drive has a DC gain of about 25,000 and its operating point did not converge.
 
 Ground current at tt is 10.1 uA (iq testbench, in the sign-off run of README.md, Results).
 
 Crossings
-   The crossings of process against passives were run once outside the sign-off, from a copy of signoff/ldo.toml whose ss corner takes bcs passives and whose ff corner takes wcs passives, on the iq, vout, regulation, dropout, loopgain, loadstep and startup testbenches at both supply and temperature ends (``signoff sim`` on that copy). ss transistors at -40 and 125 C, and ff transistors at 1.5 V, are already part of every row. Every row those testbenches hold was met at both crossings, undershoot_stretch aside. The tightest figures were at ff with wcs passives: phase margin 48.3 degrees (3.3 V, -40 C), output accuracy 1.1677 V at 3 sigma (3.3 V, -40 C), start-up settling 43.0 us in the mismatch samples, and 11.7 uA of ground current. At ss with bcs passives the phase margin was 53.2 degrees and the output accuracy 1.2290 V.
+   The crossings of process against passives were run once outside the sign-off, from a copy of signoff/ldo.toml whose ss corner takes bcs passives and whose ff corner takes wcs passives, on the iq, vout, regulation, dropout, loopgain, loadstep and startup testbenches at both supply and temperature ends (``signoff sim`` on that copy, on the schematic, before the supply-level latch took its final levels and before ldo_core was drawn). ss transistors at -40 and 125 C, and ff transistors at 1.5 V, are already part of every row. Every row those testbenches hold was met at both crossings, undershoot_stretch aside. The tightest figures were at ff with wcs passives: phase margin 48.3 degrees (3.3 V, -40 C), output accuracy 1.1677 V at 3 sigma (3.3 V, -40 C), start-up settling 43.0 us in the mismatch samples, and 11.7 uA of ground current. At ss with bcs passives the phase margin was 53.2 degrees and the output accuracy 1.2290 V.
 
 Revision 2 attempts
 -------------------
@@ -45,8 +45,29 @@ Boost
 Start-up
    The soft start with the feedforward into drive and nd met both start-up rows at every corner. A shorter XRSS (240 um) raised the overshoot and was reverted. Raising M6 from 0.1 to 0.33 uA took the settling at ss, -40 C, 1.5 V and 5 mA from 53.7 to 44 us.
 
-Return from a dip to 1.0 V
-   The beta multiplier keeps running at 1.0 V, so run stayed high, the loop drove the pass gate to 0 V and the output followed VIN back up to 2.25 V (ss, 3.3 V, 125 C). A supply-level comparator was added to the run latch. Tripping at 1.3 V, it cut the output at 1.31 V in the dropout testbench, which then read 112 mV instead of the pass device's 50 to 75 mV, so the trip point is 1.15 V. A 7 us delay on its rising side added 3 us to the start-up at ss and 1.5 V. At 4 us it exposed a blind time of the slope detector: with its diode starting from 0 V, a return edge was seen only 2 us late, run set during the rise and the output reached 1.73 V (ff, 3.3 V, 125 C, dip testbench). The detector diode is now held at its threshold by 15 nA. Without hysteresis, a slow ramp through 20 Ohm of source resistance at 5 mA set run twice at ff on the way up and four times on the way down (run and clear each move VIN by the 100 mV of the load), so run is now set at 1.3 V and cleared at 1.1 V, and the same ramps set it once (one-off runs of the startup testbench with a 1 ms ramp to 2.5 V and back to 1.0 V, at ss and -40 C and at ff and 125 C). Between 1.1 and 1.3 V the latch has two DC solutions, and the DC sweep of the dropout testbench jumped to the off one at 1.264 V, so that testbench now lets VIN fall at 0.05 mV/us in a transient, which reads within 0.1 mV of the static sweep at tt. Dips to 0 V and to 1.0 V meet every dip row. A dip to 1.25 V does not clear run, and on the return the output reaches 2.09 V at ss, 3.3 V, 125 C and 5 mA (dip_overshoot, open), because the loop sits in dropout with the pass gate near 0 V and meets the return edge as on a supply edge.
+Return from a dip
+   The beta multiplier keeps running at 1.0 V, so run stayed high, the loop drove the pass gate to 0 V and the output followed VIN back up to 2.25 V (ss, 3.3 V, 125 C). A supply-level comparator was added to the run latch, and its levels were settled in steps, each on the dip, startup and dropout testbenches.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Levels
+        - Result
+      * - trip at 1.3 V, 7 us delay
+        - every dip row met, but the dropout testbench read the trip (112 mV) instead of the pass device (50 to 75 mV)
+      * - trip at 1.15 V, 4 us delay
+        - a return edge after a dip to 1.0 V was seen by the slope detector 2 us late, because its diode started from 0 V, and the output reached 1.73 V (ff, 3.3 V, 125 C). The diode was then held at its threshold by 15 nA.
+      * - set at 1.3 V, cleared at 1.1 V
+        - without hysteresis a slow ramp through 20 Ohm at 5 mA had set run six times at ff. With it, once. A dip to 1.25 V no longer cleared run, and the return from dropout reached 2.09 V (ss, 3.3 V, 125 C, 5 mA).
+      * - set at 1.45 V, cleared at 1.35 V, 3 us delay
+        - the dip to 1.25 V cleared run, but the fall to 1.25 V drove the detector node to -0.7 V through its capacitor, the detector was blind for 5 us of the return and the output reached 1.52 V (ff, 3.3 V, -40 C, 10 uA). XMCLAMP now holds the node near 0 V. The 100 mV of hysteresis let run chatter again through 20 Ohm (two or three rising edges).
+      * - set at 1.45 V, cleared at 1.3 V
+        - every dip row met at depths of 0, 1.0 and 1.25 V, and one rising edge of run on 1 ms ramps through 20 Ohm at 5 mA at every corner and temperature end (one-off runs of the startup testbench). Kept.
+
+   With run cleared at 1.3 V, the dropout testbench reads the clearing level (113 to 119 mV), not the pass device. Between the two levels the latch has two DC solutions, and a DC sweep of VIN jumped to the off one, so the dropout testbench lets VIN fall at 0.05 mV/us in a transient instead. That reads within 0.1 mV of the static sweep at tt.
+
+Time step on vref
+   With the level comparator's gate straight on vref, about one run in 360 stopped with a time step too small at vref, at the instant the comparator switched (vout testbench at ff, -40 C, 1.5 V, sample 4, and at tt, -40 C, 3.3 V, sample 11, and dip testbench at ss, -40 C, 3.3 V, 10 uA, on the extracted core). A wire load of 100 fF on vref only moved the failure to another sample, and a 1 TOhm shunt on every node (ngspice's rshunt) to the dip run. With the comparator's gate on an ideal source instead, the dip run ended normally, so the gate was fed from vref through 100 kOhm of rhigh with 0.15 pF to ground. The dropout testbench at tt and -40 C then stopped the same way at the instant run cleared, when XMSS empties the soft start through XRSS. A 1 pF MIM capacitor on vref in ldo_bias, with the filtered comparator gate, lets all four runs end normally without any change of simulator options.
 
 Supply edges
    On a rise, Cm and Cc carry about 5.4 uA into the output (0.18 V/us against 13 uA of light load) while the pass gate lags by about 40 mV. On a fall, pg must fall with VIN, but only M6 pulls it down, so it is held above VIN by Cm and the drain junction and the pass device turns off. The mirror also passes the Cc current of the falling nd to n1, which turns M5 on and keeps the boost off. Attempts, on the edges testbench: Cn 14 pF with Rn 80 kOhm (1.54 V high, 0.50 V low, phase margin 39 degrees, undershoot 400 mV), 10 pF from VIN to pg (1.86 and 0.55 V), a faster pull-up of two series PMOS thresholds (no change) and M5 doubled (1.85 and 0.57 V). Both rows stay open. A fix needs a pull-down of pg that follows a falling VIN at Cm S (3.6 uA) and a capacitance of about Cc on n1 that does not slow the Cc loop.
@@ -56,6 +77,15 @@ Load release
 
 Cc-loop bound
    (Cc/Cm) gm5 Rn is 1.52 at ff and 125 C (gm5 3.81 uS at 0.50 uA, Cc/Cm 0.5, Rn 800 kOhm), against 0.5. Rn of 80 kOhm with Cn 14 pF failed phase margin and undershoot. Rn of 250 kOhm with Cn 4.5 pF met the bound (0.48) and phase margin (56.8 degrees), but undershoot rose to 217 mV and the start-up settled in 52.5 us at ss (59 us at the supply ends). Rn of 400 kOhm with Cn 2.8 pF (bound about 0.76) settled in 47 to 53 us at ss with 1.267 V of overshoot. A larger Cn slows the unwinding of n1 after the soft start. Rn stays at 800 kOhm and the bound is open, and no ringing is seen in settled_ripple or noload_ripple.
+
+Drawn core
+----------
+
+The first layout script drew two devices that the schematic no longer has (a threshold mirror and a stage-2 sensor copy), which LVS found. The tail rows were then rearranged so that both halves share one centroid, about 10 um apart before.
+
+On the extracted core the phase margin at the drive/pg break falls from 50.4 to 46.0 degrees at ss, -40 C, 3.3 V and 10 uA (core_phase_margin). n1 is the sensitive node. Its 77 fF of wiring to nets other than nd costs about 3 degrees, while its 62 fF of coupling to nd helps (removing it gives 43.2 degrees). Cn placed under the mirror to shorten the n1 track gave 45.4 degrees, because it also cut that coupling, and moving the n1 track away from drive gained only 0.5 degrees. The figures come from one-off edits of the extracted netlist at that corner.
+
+The loopgain testbench takes its operating point from a transient (optran). With the n1 track away from drive, one run (tt, 1.5 V, -40 C, 300 uA) ended with a time step too small at ibias, although a plain transient of the same netlist settles at 1.2002 V. Small changes of the wiring can therefore turn a loopgain run into an error, which the sign-off reports as a failed run.
 
 Compensation
 ------------

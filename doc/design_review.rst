@@ -56,7 +56,7 @@ The plan was reviewed before any circuit existed, by working concrete cases thro
      - Cm had no port in the drawn core, so it would escape layout and extraction.
      - costs margin
      - ldo_comp has a pg port and holds Cm inside ldo_core.
-     - Not drawn yet. Listed in signoff/pending (core_layout).
+     - Cm is drawn in ldo_core (layout/ldo_core.tcl) and passes LVS in signoff/ldo_core.toml, so every row runs with its extracted wiring.
    * - 10
      - A loop crossing over at 0.3 to 1 MHz answers too slowly for the undershoot row without fast paths, and a model without the boost misses the transistors by about 25%.
      - blocks undershoot and model_agreement
@@ -71,7 +71,7 @@ The plan was reviewed before any circuit existed, by working concrete cases thro
      - Rows that the specification requires on the extracted core (dropout, phase margin, undershoot) can pass on the schematic alone, and a core with DRC or LVS errors would pass too.
      - blocks those rows once the core is drawn
      - A second configuration of kind analog for ldo_core will run the whole regulator with the extracted core and hold these three rows.
-     - Not built yet. Listed in signoff/pending (core_layout, extracted_rows).
+     - signoff/ldo_core.toml judges DRC, LVS and core_phase_margin on the extracted core, and ldo_core's layout key in signoff/ldo.toml puts the extracted core into every row of the regulator. A planted layout fault (the pair's gates crossed) is caught by LVS.
    * - R2
      - An inner loop through Cc can oscillate while the broken-loop phase margin looks good, and the undershoot and function rows would not see it.
      - can hide an unstable loop
@@ -106,36 +106,36 @@ The first cut was measured on the schematic and its large-signal faults were tra
      - On a 10 us ramp at ff the boost sinks 9 to 26 uA against the hold-off while XMHOLD charges XCHOLD at about the ramp's slope, so the pass device conducts early (1.445 V).
      - blocks startup_overshoot
      - run releases drive only once the reference is up and VIN has stopped rising. XMSENSE holds the boost off while run is low, and the output follows a soft start.
-     - startup rows at every corner and both temperature ends, startup_ends rows at 1.5 and 3.3 V, startup_mismatch rows. All met (highest peak 1.234 V, longest settling 45.4 us).
+     - startup rows at every corner and both temperature ends, startup_ends rows at 1.5 and 3.3 V, startup_mismatch rows. All met (highest peak 1.235 V, longest settling 48.5 us).
    * - C2
      - The boost peaks at 1.5 to 3 uA at ss, -40 C and 1.5 V, so recoveries take 30 us and the start-up settles in 66 us.
      - blocks startup_settling and settled_ripple
      - Stage-2 sink raised to 0.33 uA, tail halves to 2.5 uA.
-     - regulation testbench prints boost_peak_ua on each of its six steps. settled_ripple met (0.059 mV worst), noload_ripple met (0.29 mV).
+     - regulation testbench prints boost_peak_ua on each of its six steps. settled_ripple met (0.063 mV worst), noload_ripple met (0.31 mV).
    * - C3
      - A release from 5 mA reaches 1.40 to 1.55 V and then dips to 1.01 V.
      - leaves the output range
      - Four attempts (design notes, Load release).
-     - release_overshoot and release_dip, open (1.50 V, 1.015 V), in signoff/pending.
+     - release_overshoot and release_dip, open (1.50 V, 0.998 V with the extracted core), in signoff/pending.
    * - C4
      - Supply edges reach the output (0.53 V on a 10 us fall at tt).
      - leaves the output range
      - Four attempts (design notes, Supply edges).
-     - supply_edge_high and supply_edge_low, open (1.96 V, 0.47 V), in signoff/pending.
+     - supply_edge_high and supply_edge_low, open (1.98 V, 0.39 V with the extracted core), in signoff/pending.
    * - C5
      - The vfb/inn break leaves the Cc loop through nd closed.
      - can hide an unstable loop
      - Second break at drive/pg.
-     - loopgain testbench prints pm_deg at both breaks for every load. phase_margin met (50.4 degrees worst).
+     - loopgain testbench prints pm_deg at both breaks for every load. phase_margin met (46.1 degrees worst, with the extracted core).
    * - C6
      - A dropout read on a 1 mV/us fall is up to 20 mV high.
      - costs accuracy
      - VIN falls at 0.05 mV/us in a transient.
-     - dropout testbench reads within 0.1 mV of a static sweep at tt. dropout met (74.6 mV worst).
+     - dropout testbench reads within 0.1 mV of a static sweep at tt. Since run clears below 1.3 V, the figure is that level less the output (dropout met, 119.2 mV worst). The pass device alone drops out at 50 to 75 mV (design notes, Return from a dip).
    * - C7
      - The reference restarts after a dip only through drain junctions.
      - can hide a start-up failure
-     - XMREARM drags hold_n down with VIN, and the supply level clears run below 1.1 V.
+     - XMREARM drags hold_n down with VIN, and the supply level clears run below 1.3 V.
      - dip rows at depths of 0 and 1.0 V, met (dip_reference at least 0.35 uA, dip_device_off at most 0.011 nA).
    * - R2-1
      - The mirror copies Cc dVIN/dt into n1 on a supply edge, more than the first cut's tail half.
@@ -151,7 +151,7 @@ The first cut was measured on the schematic and its large-signal faults were tra
      - The Cc loop has a flat gain (Cc/Cm) gm5 Rn above the Rn Cn corner.
      - can block settled_ripple, hidden at no load
      - Bound the gain at 0.5 or less, and print a no-load ripple.
-     - noload_ripple met (0.29 mV). The bound is 1.52 at ff and 125 C and stays open (cc_loop_bound in signoff/pending).
+     - noload_ripple met (0.31 mV). The bound is 1.52 at ff and 125 C and stays open (cc_loop_bound in signoff/pending).
    * - R2-4
      - hold_n cannot also mean that VIN has stopped rising.
      - blocks startup_device_off
@@ -181,17 +181,17 @@ The description of revision 2 in the design notes was read against the specifica
      - When run rises, the nd feedforward sinks about 3 uA before the output can move, and the pair carries no current until the soft-start node passes Vgs plus the tail's Vdsat, so the boost may slam pg down.
      - can block the start-up rows
      - None needed on the figures below.
-     - startup, startup_ends and startup_mismatch rows at every corner, both temperature ends, 10 uA and 5 mA. Met, highest peak 1.234 V, longest settling 45.4 us.
+     - startup, startup_ends and startup_mismatch rows at every corner, both temperature ends, 10 uA and 5 mA. Met, highest peak 1.235 V, longest settling 48.5 us.
    * - N2
      - Once run is latched nothing limits the VIN slope. A rise from dropout (pass gate near 0 V) or a return from a dip that does not clear run reaches the output.
      - can block a row
-     - Not fixed (design notes, Supply edges).
-     - supply_edge_high, and dip rows extended to a depth of 1.25 V. Both open (1.96 V and 2.09 V).
+     - run clears below 1.3 V, above the supply at which the loop drops out, so a return from dropout is a restart through the soft start. Supply edges within the working range are not fixed (design notes, Supply edges).
+     - dip rows extended to a depth of 1.25 V, met. supply_edge_high open (1.98 V).
    * - N3
      - A dip into a band where the reference stops but run stays set would leave the rail dead.
      - can hide a fault
-     - run clears below 1.1 V, above the level where the reference stops.
-     - dip rows at depths of 0, 1.0 and 1.25 V. dip_reference and dip_settling met at every depth (35.2 us worst).
+     - run clears below 1.3 V, above the level where the reference stops.
+     - dip rows at depths of 0, 1.0 and 1.25 V. dip_reference and dip_settling met at every depth (37.7 us worst).
    * - N4
      - With VREF missing, the supply-level compare passes at any VIN and run is set, so the output rests at an undefined level.
      - can hide a fault
@@ -200,5 +200,5 @@ The description of revision 2 in the design notes was read against the specifica
    * - N5
      - Without hysteresis, a slow supply through a source resistance makes run chatter, because the load moves VIN across the trip point.
      - costs margin
-     - run is set at 1.3 V and cleared at 1.1 V.
-     - one-off startup testbench runs with VIN rising to 2.5 V in 1 ms and falling to 1.0 V in 1 ms through 20 Ohm at 5 mA, at ss and -40 C and at ff and 125 C. One rising edge of run in each (two and six before the hysteresis).
+     - run is set at 1.45 V and cleared at 1.3 V.
+     - one-off startup testbench runs with VIN rising to 2.5 V in 1 ms and falling to 1.0 V in 1 ms through 20 Ohm at 5 mA, at ss and -40 C and at ff and 125 C. One rising edge of run at every corner and temperature end (up to six without hysteresis, up to three with 100 mV).

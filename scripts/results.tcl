@@ -1,4 +1,4 @@
-lassign $argv config readme
+set core_configs [lassign $argv config readme]
 set name [file rootname [file tail $config]]
 set table_file build/signoff/$name/spec/table.md
 set report_file build/signoff/$name/report.json
@@ -74,9 +74,22 @@ foreach {bench figure about} $extras {
 }
 
 set block "<!-- results: written by scripts/results.tcl -->\n"
-append block "From `signoff run $config` on commit $commit, finished $stamp, verdict $verdict, $wall s wall time on $cores cores. Every figure is from the schematic.\n\n"
+append block "From `signoff run $config` on commit $commit, finished $stamp, verdict $verdict, $wall s wall time on $cores cores. ldo_core is extracted from its layout in every row, and ldo_bias, ldo_pass and ldo_div are schematics with estimated wire loads, which is why signoff's status reads \"on the schematic\".\n\n"
 append block [string trim [slurp $table_file]] "\n"
 append block "\nOther figures of the same run, which no row judges:\n\n" $rows
+
+# the drawn core's own configuration
+foreach core $core_configs {
+    set core_name [file rootname [file tail $core]]
+    set core_report [slurp build/signoff/$core_name/report.json]
+    if {![regexp {"verdict"\s*:\s*"([^"]+)"} $core_report -> core_verdict]
+            || [scan [slurp build/signoff/$core_name.wall_s] "%d %d" core_wall core_cores] != 2} {
+        puts stderr "results: no verdict or wall time for $core_name"
+        exit 1
+    }
+    append block "\nFrom `signoff run $core` in the same check, verdict $core_verdict, $core_wall s wall time on $core_cores cores, with DRC, LVS and extraction of the drawn core:\n\n"
+    append block [string trim [slurp build/signoff/$core_name/spec/table.md]] "\n"
+}
 append block "<!-- end of results -->"
 
 set text [slurp $readme]

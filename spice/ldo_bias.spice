@@ -24,6 +24,7 @@ XMREARM hold_n hold_n vin vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8
 * vin slope detector
 XCSLOPE vin slope cap_cmim w=25.8u l=25.8u $ 1 pF, 1 pF times the slope against the threshold below
 XMPRE slope pbias vin vin sg13_hv_pmos w=1u l=32u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 15 nA keeps xmdet at its threshold, so the detector answers at the start of a slow rise
+XMCLAMP vin nbias slope vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ holds slope near 0 V on a fast fall, so the detector is not blind for microseconds when vin returns
 XMDET slope slope vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ diode, weak inversion lets go within a microsecond
 XMCMP quiet slope vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copies the slope current
 XMTH quiet pbias vin vin sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 60 nA, so slopes above 0.045 V/us hold run low
@@ -31,16 +32,20 @@ XMTH quiet pbias vin vin sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u 
 * supply level
 * the beta multiplier keeps running down to about 1 V, so a dip to that level
 * would leave run high with the pass gate driven to 0 V. vin is compared with
-* vref through a divider instead. run is set above 1.3 V and cleared below
-* 1.1 V, under the 1.23 to 1.27 V at which the pass device drops out at 5 mA.
-* the 200 mV of hysteresis covers 5 mA through a 40 ohm source. supply rises
-* through 30 nA into 0.15 pF, about 4 us, because pbias lags a fast rise.
-XRUP vin tap vss rhigh w=0.5u l=680u b=0 $ 2 Mohm, vin/1.3 at divided
-XRHY tap divided vss rhigh w=0.5u l=340u b=0 $ 1 Mohm
-XMHY vin run_n tap vin sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ shorts xrup while run is high, so run clears at 1.1 V
+* vref through a divider instead. run is set above 1.45 V and cleared below
+* 1.3 V, above the 1.23 to 1.27 V at which the pass device drops out at 5 mA,
+* so the loop never meets a rising supply from dropout. the 150 mV of
+* hysteresis covers 5 mA through a 30 ohm source. supply rises through 30 nA
+* into 0.1 pF, about 3 us, because pbias lags a fast rise.
+XRUP vin tap vss rhigh w=0.5u l=510u b=0 $ 1.5 Mohm
+XRHY tap divided vss rhigh w=0.5u l=1020u b=0 $ 3 Mohm, vin/1.45 at divided
+XMHY vin run_n tap vin sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ shorts xrup while run is high, so run clears at 1.3 V
 XRDN divided vss vss rhigh w=0.5u l=3400u b=0 $ 10 Mohm
+XCVREF vref vss cap_cmim w=25.8u l=25.8u $ 1 pF, takes the soft-start reset and the comparator's kick off the 10 kohm vref source
+XRREF vref reference vss rhigh w=0.5u l=34u b=0 $ 100 kohm, with xcref keeps the comparator's gate charge off the vref line
+XCREF reference vss cap_cmim w=10u l=10u $ 0.15 pF
 XMU1 level divided tail vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMU2 mirror vref tail vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMU2 mirror reference tail vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMU3 mirror mirror vin vin sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMU4 level mirror vin vin sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMUT tail nbias vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ a tenth of xm1, 50 nA
@@ -51,7 +56,7 @@ XMWN ok_n ok vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 XMVP supply ok_n feed vin sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMVF feed pbias vin vin sg13_hv_pmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 30 nA
 XMVN supply ok_n vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCSUP supply vss cap_cmim w=10u l=10u $ 0.15 pF
+XCSUP supply vss cap_cmim w=8u l=8u $ 0.1 pF
 
 * run latch
 * run_n = not(hold_n and supply and (quiet or run)): set once the reference is
@@ -74,5 +79,5 @@ XWNBIAS nbias vss cparasitic c=10f
 XWPBIAS pbias vss cparasitic c=10f
 XWHOLD hold_n vss cparasitic c=10f
 XWRUN run vss cparasitic c=50f $ runs to ldo_core
-XWVREF vref vss cparasitic c=20f $ vref runs past the level comparator to ldo_core
+XWVREF vref vss cparasitic c=100f $ vref runs about 400 um past the level comparator to ldo_core
 .ends ldo_bias

@@ -6,7 +6,7 @@ A two-stage error amplifier drives the gate of a PMOS pass device. Stability com
 
 The input pair is split by 590 kOhm of rppd between the halves of its tail, which lowers its transconductance to about 3 uA/V and carries no DC current, so the tail keeps its headroom at 1.5 V. Each tail half carries 2.5 uA. A 1.4 pF capacitor in series with 800 kOhm on n1 puts the pole of the Cc loop below the output pole at light load. Stage 2 sinks 0.33 uA, and the loop crosses over near 30 kHz. The boost sensor is a PMOS from n1 to a small diode with its gate on nd. n1 sits just below nd in steady state, so the sensor is off, and a drop at the output opens it through Cc and the pair. The diode is mirrored 40 times onto the pass gate and 0.75 times into the tail. The divider draws 3 uA, which also keeps the output pole above the crossover at no load.
 
-ldo_bias sequences the start. Its output run stays low until the reference is up, VIN has risen above 1.3 V and VIN has stopped rising, and then a latch holds it through later supply edges until VIN falls below 1.1 V. While run is low, the pass gate is held at VIN and the boost is held off. When run rises, the pair sees the reference through a 1 MOhm and 4 pF soft start, and the charging current of the soft-start capacitor is mirrored into the pass-gate drive and into nd, so the loop follows the rising output without slewing.
+ldo_bias sequences the start. Its output run stays low until the reference is up, VIN has risen above 1.45 V and VIN has stopped rising, and then a latch holds it through later supply edges until VIN falls below 1.3 V, above the supply at which the pass device drops out. While run is low, the pass gate is held at VIN and the boost is held off. When run rises, the pair sees the reference through a 1 MOhm and 4 pF soft start, and the charging current of the soft-start capacitor is mirrored into the pass-gate drive and into nd, so the loop follows the rising output without slewing.
 
 ```
  VIN ────┬──────────────────────┬─────────────────────┐
@@ -39,30 +39,105 @@ Every cell is a hand-written SPICE subcircuit in spice/.
 
 drive holds the drains of stage 2, the boost, the hold-off and the soft-start feedforward. pg holds Cm and the pass gate. VREF must be present before the regulator is loaded, because with VREF at 0 V run is set and the output rests at up to 0.58 V at 10 uA.
 
-The rows still open are listed in signoff/pending with their reasons: the output on supply edges, on a load release from 5 mA and on the return from a dip to 1.25 V, and the model's agreement, whose model is not built yet. The causes and the attempts made are in doc/design_notes.rst.
+## Results
+
+<!-- results: written by scripts/results.tcl -->
+From `signoff run signoff/ldo.toml` on commit 54a57fb with uncommitted changes, finished 2026-12-24 10:14 UTC, verdict OPEN, 935 s wall time on 8 cores. ldo_core is extracted from its layout in every row, and ldo_bias, ldo_pass and ldo_div are schematics with estimated wire loads, which is why signoff's status reads "on the schematic".
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| ground current at no load, from a transient after power-up | at most 14 | 10.057 | uA | tt | 10.057 | 10.057 | met on the schematic |
+| output at 1 mA, mean and 3 sigma of mismatch, before trim | at least 1.164, at most 1.236 | 1.1778 | V | ss temp=-40 vdd=3.3, 3sigma of 30 samples | 1.1778 | 1.2206 | met on the schematic |
+| VIN - VOUT at 5 mA where VOUT has fallen 1% below its light-load value | at most 300 | 119.16 | mV | ff temp=125 | 113.57 | 119.16 | met on the schematic |
+| worst loop phase margin over loads of 10 uA to 5 mA with 100 pF | at least 45 | 46.053 | deg | ss temp=-40 vdd=3.3 | 46.053 | 90.115 | met on the schematic |
+| output undershoot for a 50 uA to 3 mA load step with 1 us edges | at most 300 | 204.71 | mV | ss temp=125 vdd=1.5 | 134.69 | 204.71 | met on the schematic |
+| stretch goal for the same load step | at most 150 | 204.71 | mV | ss temp=125 vdd=1.5 | 134.69 | 204.71 | missed on the schematic (stretch) |
+| output change over VIN of 1.5 to 3.3 V at 1 mA, largest minus smallest, per volt | at most 5 | 0.37833 | mV/V | ff temp=125 | 0.048889 | 0.37833 | met on the schematic |
+| highest output during and after a 10 us supply ramp from 0 to 2.5 V | at most 1.32 | 1.2291 | V | ff iload=5m temp=-40 vdd=2.5 | 1.2003 | 1.2291 | met on the schematic |
+| time from the start of the supply ramp until the output stays within 1% of its final value | at most 50 | 41.12 | us | ss iload=5m temp=-40 vdd=2.5 | 20.269 | 41.12 | met on the schematic |
+| supply rejection at 100 kHz and 1 mA, stretch goal | at least 20 | 0.27216 | dB | ss temp=125 vdd=1.5 | 0.27216 | 0.70118 | missed on the schematic (stretch) |
+| largest output error from 1.2 V at 10 uA, 1 mA and 5 mA after power-up, typical corner | at most 3 | 0.061333 | % | tt | 0.061333 | 0.061333 | met on the schematic |
+| largest output error from 1.2 V at 10 uA, 1 mA and 5 mA after power-up, every corner | at most 3 | 0.17683 | % | ff temp=125 vdd=3.3 | 0.021 | 0.17683 | met on the schematic |
+| reference output current at the end of the start-up run | at least 0.1 | 0.3641 | uA | ss iload=10u temp=-40 vdd=2.5 | 0.3641 | 0.71531 | met on the schematic |
+| current left in the reference's start-up device at the end of the start-up run | at most 10 | 0.011216 | nA | ff iload=10u temp=125 vdd=2.5 | 8.7976e-10 | 0.011216 | met on the schematic |
+| model undershoot against the transistor undershoot for the same load step and corner | at most 20 |  | % |  |  |  | not measured |
+| peak-to-peak output over the last 5 us of each load (10 uA, 50 uA, 300 uA, 1 mA, 3 mA, 5 mA), so that an inner loop hidden behind the loop-gain break shows as ringing | at most 2 | 0.063221 | mV | ff vdd=3.3 | 0.00042314 | 0.063221 | met on the schematic |
+| highest output during and after a 10 us supply ramp from 0 V to 1.5 V or 3.3 V | at most 1.32 | 1.2311 | V | ff iload=5m temp=-40 vdd=1.5 | 1.2001 | 1.2311 | met on the schematic |
+| time from the start of a supply ramp to 1.5 V or 3.3 V until the output stays within 1% of its final value | at most 50 | 48.459 | us | ss iload=5m temp=-40 vdd=1.5 | 21.633 | 48.459 | met on the schematic |
+| peak-to-peak output from 150 us to 200 us after power-up at no load, where a limit cycle would show | at most 1 | 0.31497 | mV | tt temp=125 vdd=3.3 | 0.036722 | 0.31497 | met on the schematic |
+| highest output from the start of a 1 us supply fall to 0 V, 1.0 V or 1.25 V, held 10 us or 100 us, through the 10 us ramp back and after | at most 1.32 | 1.2309 | V | ff depth=0 iload=5m length=100u temp=-40 vdd=1.5 | 1.2002 | 1.2309 | met on the schematic |
+| time from the supply being back at its level after the dip until the output stays within 1% of its final value | at most 50 | 37.691 | us | ss depth=0 iload=5m length=100u temp=-40 vdd=1.5 | 9.6797 | 37.691 | met on the schematic |
+| current left in the reference's start-up device at the end of the dip run | at most 10 | 0.01125 | nA | ff depth=0 iload=10u length=10u temp=125 vdd=3.3 | 8.7553e-10 | 0.01125 | met on the schematic |
+| reference output current at the end of the dip run | at least 0.1 | 0.35167 | uA | ss depth=0 iload=10u length=10u temp=-40 vdd=1.5 | 0.35167 | 0.72724 | met on the schematic |
+| highest output after a load release with a 1 us edge, from 3 mA to 50 uA and from 5 mA to 10 uA | at most 1.32 | 1.4971 | V | ss iheavy=5m temp=125 vdd=1.5 | 1.2942 | 1.4971 | missed on the schematic |
+| lowest output after the peak that follows the same load release | at least 1.164 | 0.99802 | V | ss iheavy=5m temp=-40 vdd=3.3 | 0.99802 | 1.201 | missed on the schematic |
+| highest output from a 10 us supply rise from 1.5 V to 3.3 V on, through the 10 us fall back to 1.5 V and after | at most 1.32 | 1.9786 | V | ss iload=10u temp=125 | 1.7581 | 1.9786 | missed on the schematic |
+| lowest output over the same supply edges | at least 1.08 | 0.39364 | V | ss iload=10u temp=-40 | 0.39364 | 0.75867 | missed on the schematic |
+| output undershoot for the 50 uA to 3 mA load step in each of 10 mismatch samples | at most 300 | 200.76 | mV | tt temp=125 vdd=1.5 sample 5 | 135.63 | 200.76 | met on the schematic |
+| highest output during and after a 10 us supply ramp to 2.5 V in each of 10 mismatch samples | at most 1.32 | 1.2347 | V | tt iload=5m temp=-40 vdd=2.5 sample 4 | 1.19 | 1.2347 | met on the schematic |
+| start-up settling time to within 1% in each of 10 mismatch samples | at most 50 | 40.47 | us | tt iload=5m temp=125 vdd=2.5 sample 4 | 22.633 | 40.47 | met on the schematic |
+
+Other figures of the same run, which no row judges:
+
+| Figure | Testbench | Least | Where | Greatest | Where |
+|---|---|---|---|---|---|
+| lowest drain voltage of the inp tail half, V | vout | 0.2467 | ss_temp_-40_vdd_1.5_sample_27 | 0.4337 | ff_temp_125_vdd_3.3_sample_28 |
+| lowest drain voltage of the inn tail half, V | vout | 0.2433 | ss_temp_-40_vdd_1.5_sample_23 | 0.4473 | ff_temp_125_vdd_3.3_sample_24 |
+| boost sensor gate-source voltage at rest, mV | vout | -47.53 | ss_temp_125_vdd_3.3_sample_8 | -19.58 | tt_temp_-40_vdd_1.5_sample_18 |
+| boost peak pull-down current, uA | loadstep | 9.644 | tt_temp_-40_vdd_1.5_sample_5 | 52.73 | tt_temp_125_vdd_3.3_sample_9 |
+| boost peak pull-down current on the regulation steps, uA | regulation | 0.0005349 | ff_temp_-40_vdd_1.5 | 8.706 | ss_temp_125_vdd_3.3 |
+| overshoot on the 3 mA to 50 uA step, mV | loadstep | 94.84 | tt_temp_-40_vdd_3.3_sample_8 | 253.6 | ss_temp_125_vdd_1.5 |
+| loop unity-gain frequency, Hz | loopgain | 2.597e+04 | ss_temp_125_vdd_1.5 | 3.91e+05 | tt_temp_-40_vdd_3.3 |
+| loop gain margin, dB | loopgain | 8.311 | ss_temp_-40_vdd_1.5 | 56.42 | ss_temp_125_vdd_1.5 |
+| DC loop gain, dB | loopgain | 88.57 | ss_temp_125_vdd_1.5 | 128.1 | ff_temp_-40_vdd_3.3 |
+| supply rejection at 1 kHz, dB | psrr | 29.67 | ss_temp_125_vdd_1.5 | 33.53 | ff_temp_-40_vdd_3.3 |
+| largest VIN minus pg before the reference is up, V | startup | 0.2619 | ff_iload_10u_temp_125_vdd_1.5 | 0.7223 | ss_iload_5m_temp_-40_vdd_3.3 |
+| lowest output during start-up, V | startup | -0.007898 | ff_iload_5m_temp_125_vdd_3.3 | 0 | tt_iload_10u_temp_125_vdd_2.5_sample_5 |
+
+From `signoff run signoff/ldo_core.toml` in the same check, verdict PASS, 298 s wall time on 8 cores, with DRC, LVS and extraction of the drawn core:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| worst loop phase margin over loads of 10 uA to 5 mA with 100 pF, with ldo_core drawn and extracted | at least 45 | 46.053 | deg | ss temp=-40 vdd=3.3 | 46.053 | 90.115 | met |
+<!-- end of results -->
+
+The rows still open are listed in signoff/pending with their reasons: the output on supply edges and on a load release from 5 mA, and the model's agreement, whose model is not built yet. The causes and the attempts made are in doc/design_notes.rst.
 
 Only a verdict of SIGNOFF PASS is signed off. Rows that are not met yet, and parts of the specification that are not built yet, are listed in signoff/pending with their reasons, and `make check` prints that list.
 
 ## Running it
 
-On a fresh machine with the PDK, ngspice 45 and signoff installed:
+On a fresh machine with the PDK, ngspice 45, Magic, netgen, KLayout's Python module and signoff installed:
 
 ```
 bash .ci/run                            # installs tcl and tcllib, then runs make check
 make sim BENCH=loadstep CORNER=ss       # one testbench at one corner
+make layout                             # build/gds/ldo_core.gds from layout/ldo_core.tcl
+make drc lvs pex                        # the drawn core through signoff/ldo_core.toml
+make layout_png                         # doc/ldo_core_layout.png
+make results                            # the results table below, from the last whole run
 ```
 
-`make check` is the test command. It runs the measurement tests (tclsh tests/run.tcl) and then `signoff run` on every configuration in signoff/. The benches are iq, vout, regulation, dropout, loopgain, loadstep, line, startup, psrr, dip, release and edges, and the corners are tt, ss and ff.
+`make check` is the test command. It runs the tests (tclsh tests/run.tcl), draws ldo_core, measures two kit rules on it (scripts/kit_rules.py) and then runs `signoff run` on every configuration in signoff/: signoff/ldo.toml for the regulator and signoff/ldo_core.toml for the drawn core. The benches are iq, vout, regulation, dropout, loopgain, loadstep, line, startup, psrr, dip, release and edges, and the corners are tt, ss and ff. Every row of signoff/ldo.toml runs with the extracted ldo_core and the schematics of ldo_bias, ldo_pass and ldo_div, which keep estimated wire loads.
 
 | Tool | Use |
 |---|---|
-| signoff | the sign-off command, which runs every testbench at every corner and holds each figure to the specification |
+| signoff | the sign-off command, which runs every testbench at every corner and holds each figure to the specification, and runs DRC, LVS and extraction of the drawn core |
 | ngspice 45 | simulation, with the PDK's OSDI models |
-| IHP SG13G2 PDK (ihp-sg13g2 under PDK_ROOT) | device models |
+| IHP SG13G2 PDK (ihp-sg13g2 under PDK_ROOT) | device models and the sg13g2 device generators |
+| Magic | draws ldo_core from layout/ldo_core.tcl with the kit's device generators |
+| netgen | LVS, run by signoff |
+| KLayout Python module (in PYTHON_EXE) | adds the resistor marker layers to Magic's GDS, the kit-rule script and the layout picture |
 | tclsh 8.6 with tcllib | measurement library and its tests |
 | GNU make | targets |
 
-.ci/run installs tcl, tcllib and make from Debian where they are missing. ngspice, the PDK and signoff belong to the machine image, and .ci/run stops with an error when one of them is missing. The targets layout, drc, lvs, pex, model and datasheet are not built yet, and stop with an error.
+.ci/run installs tcl, tcllib and make from Debian where they are missing. ngspice, the PDK, Magic, netgen, KLayout and signoff belong to the machine image, and .ci/run stops with an error when one of them is missing. The targets model and datasheet are not built yet, and stop with an error.
+
+## Drawn core
+
+ldo_core is drawn by layout/ldo_core.tcl, which places the kit's generated devices in rows and wires them on one metal4 track per net. The input pair is common-centroid with a dummy at each end of both rows, the tail halves share one centre with the bias diode and the stage-2 sink in an interleaved array of 2 um by 30 um units, and the mirror, M5 and the boost sensor share the 4 um by 4 um unit. Cc, Cm, Cn and the soft-start capacitor are arrays of one 0.2 pF MIM unit, the resistors have a dummy strip on each side, and substrate ties lie within 10 um of every N+ area (scripts/kit_rules.py). layout/extblock.py adds the EXTBlock and nSD layers that Magic's GDS lacks over rppd and rhigh. The core is 403 um by 236 um, and its extracted wiring adds 2.47 pF.
+
+![ldo_core](doc/ldo_core_layout.png)
 
 ## Files
 
@@ -70,7 +145,8 @@ make sim BENCH=loadstep CORNER=ss       # one testbench at one corner
 |---|---|
 | spice/ | the cells |
 | bench/ | ngspice testbenches, with their post scripts in bench/post/ |
-| scripts/ | measure.tcl, the waveform measurement library, and results.tcl |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurement library, their inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | design review and design notes |
+| scripts/ | measure.tcl, the waveform measurement library, results.tcl and kit_rules.py |
+| layout/ | the layout script of ldo_core, the marker-layer patch and the picture script |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| tests/ | tests of the measurement library and the kit-rule script, their inputs in tests/cases/ and planted faults in tests/faults/ |
+| doc/ | design review, design notes and the layout picture (made by make layout_png) |
