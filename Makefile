@@ -1,16 +1,25 @@
 CONFIG  := signoff/ldo.toml
-BENCHES := iq vout regulation dropout loopgain loadstep line startup psrr dip release edges
+BENCHES := iq vout regulation dropout loopgain loadstep line startup psrr dip release edges model zout noise train
 CORNERS := tt ss ff
 BENCH   ?=
 CORNER  ?= tt
 
-.PHONY: sim test signoff check results layout drc lvs pex kit_rules layout_png model datasheet
+CELLS   := ldo_core
+CELL    ?= ldo_core
+
+.PHONY: sim test signoff check results layout drc lvs pex kit_rules layout_png model records plots datasheet
+
+# name checks, called before any work
+check_bench = @if ! echo " $(BENCHES) " | grep -q " $(BENCH) " || [ -z "$(BENCH)" ]; then \
+	    echo "unknown BENCH '$(BENCH)'; valid benches: $(BENCHES)" >&2; exit 2; fi
+check_corner = @if ! echo " $(CORNERS) " | grep -q " $(CORNER) " || [ -z "$(CORNER)" ]; then \
+	    echo "unknown CORNER '$(CORNER)'; valid corners: $(CORNERS)" >&2; exit 2; fi
+check_cell = @if ! echo " $(CELLS) " | grep -q " $(CELL) " || [ -z "$(CELL)" ]; then \
+	    echo "unknown CELL '$(CELL)'; drawn cells: $(CELLS)" >&2; exit 2; fi
 
 sim:
-	@if ! echo " $(BENCHES) " | grep -q " $(BENCH) " || [ -z "$(BENCH)" ]; then \
-	    echo "unknown BENCH '$(BENCH)'; valid benches: $(BENCHES)" >&2; exit 2; fi
-	@if ! echo " $(CORNERS) " | grep -q " $(CORNER) " || [ -z "$(CORNER)" ]; then \
-	    echo "unknown CORNER '$(CORNER)'; valid corners: $(CORNERS)" >&2; exit 2; fi
+	$(check_bench)
+	$(check_corner)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test:
@@ -41,7 +50,9 @@ PYTHON_EXE ?= python3
 
 .DELETE_ON_ERROR:
 
-layout: build/gds/ldo_core.gds
+layout:
+	$(check_cell)
+	@$(MAKE) --no-print-directory build/gds/$(CELL).gds
 
 build/gds/ldo_core.gds: layout/ldo_core.tcl layout/extblock.py
 	@mkdir -p build/gds
@@ -55,7 +66,7 @@ drc lvs: layout
 
 pex: layout
 	signoff run $(CORE) --only pex -j 3
-	signoff extract $(CORE) ldo_core
+	signoff extract $(CORE) $(CELL)
 
 kit_rules: layout
 	$(PYTHON_EXE) scripts/kit_rules.py build/gds/ldo_core.gds ldo_core
@@ -63,5 +74,34 @@ kit_rules: layout
 layout_png: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/ldo_core.gds doc/ldo_core_layout.png
 
-model datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+# behavioural model against the transistors at one corner
+model:
+	$(check_corner)
+	@$(MAKE) --no-print-directory layout
+	@mkdir -p build/model
+	openvaf model/ldo.va -o build/model/ldo.osdi
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+	@grep -h -E '^(parameter|amplifier|pass gate|boost slew|output pole|model_undershoot|transistor_undershoot|undershoot_error)' \
+	    build/model/$(CORNER)/spec/model/$(CORNER)/command.log
+
+# records for the datasheet, on the extracted core and the model
+RECORDS := build/records
+
+records: layout
+	rm -f $(addprefix $(RECORDS)/,psrr.csv zout.csv noise.csv train_tt_transistors.csv train_model.csv)
+	signoff sim $(CONFIG) psrr zout noise --corner tt,ss,ff -j 8 --out $(RECORDS)/transistors
+	signoff sim $(CONFIG) train --corner tt -j 8 --out $(RECORDS)/train_tt
+	signoff sim $(CONFIG) model --corner tt,ss,ff -j 8 --out $(RECORDS)/model
+	tclsh scripts/records.tcl $(RECORDS)
+	tclsh scripts/model_train.tcl $(RECORDS)
+
+# datasheet from the last whole run and the records
+SIGNOFF_OUT := build/signoff/ldo
+
+plots:
+	@test -f $(SIGNOFF_OUT)/spec/values.csv || $(MAKE) --no-print-directory signoff
+	tclsh scripts/plots.tcl $(SIGNOFF_OUT) doc/plots
+
+datasheet: plots
+	@test -f $(RECORDS)/train_model.csv || $(MAKE) --no-print-directory records
+	tclsh scripts/datasheet.tcl $(SIGNOFF_OUT) $(RECORDS) doc/datasheet.md

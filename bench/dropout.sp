@@ -29,6 +29,9 @@ tran 1u 5.12m 0 5u
 meas tran vin_drop find v(vin) when v(vout)=$threshold fall=1 from=120u
 let dropout_mv = 1000 * (vin_drop - $threshold)
 echo "dropout_mv = $&dropout_mv"
+set wr_singlescale
+set wr_vecnames
+wrdata dropout.dat v(vin) v(vout)
 .endc
 
 .end

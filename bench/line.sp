@@ -27,6 +27,16 @@ foreach plateau 135u 195u 255u 315u 375u 435u 495u
 end
 let line_mv_per_v = 1000 * (vecmax(levels) - vecmin(levels)) / 1.8
 echo "line_mv_per_v = $&line_mv_per_v"
+
+* plateau levels against supply, in a plot of their own
+set tran_plot = $curplot
+setplot new
+let supply = 1.5 + 0.3 * vector(7)
+let vout = {$tran_plot}.levels
+setscale supply
+set wr_singlescale
+set wr_vecnames
+wrdata line.dat vout
 .endc
 
 .end

@@ -26,6 +26,8 @@ ibreak2 0 drive dc 0 ac 0
 * iteration and stepping found non-regulating solutions at some corners.
 optran 0 0 0 100n 200u 0
 save vout vfb inn drive pg i(vbreak1) i(vbreak2)
+set wr_singlescale
+set wr_vecnames
 foreach load 10u 50u 300u 1m 5m
   alterparam iload = $load
   reset
@@ -63,6 +65,9 @@ foreach load 10u 50u 300u 1m 5m
     let gain = (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
     let gain_db = db(gain)
     let phase_deg = 180 / pi * cph(gain)
+    if $load = 10u | $load = 5m
+      wrdata loopgain_{$load}_break{$break}.dat gain_db phase_deg
+    end
     meas ac ugf_hz when gain_db=0 fall=1
     meas ac phase_at_ugf find phase_deg at=ugf_hz
     let pm = 180 + phase_at_ugf

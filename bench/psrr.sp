@@ -26,6 +26,9 @@ if abs(vout_op - 1.2) < 0.02
 end
 ac dec 20 10 100meg
 let rejection_db = -db(v(vout) / v(vin))
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.dat rejection_db
 meas ac rejection_100k find rejection_db at=100k
 meas ac rejection_1k find rejection_db at=1k
 if $regulating > 0

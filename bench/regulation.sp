@@ -22,7 +22,7 @@ iload vout 0 pwl(0 0 80u 0 81u 10u 130u 10u 131u 50u 180u 50u 181u 300u 230u 300
 .tran 0.1u 380u 0 0.2u
 
 .control
-save v(vout) i(vreplica)
+save v(vout) i(vreplica) @iload[current]
 run
 meas tran v_10u avg v(vout) from=125u to=130u
 meas tran v_1m avg v(vout) from=275u to=280u
@@ -44,6 +44,10 @@ foreach step 80u 130u 180u 230u 280u 330u
   let boost_peak_ua = 1e6 * boost_peak
   echo "boost_peak_ua = $&boost_peak_ua"
 end
+
+set wr_singlescale
+set wr_vecnames
+wrdata regulation.dat v(vout) @iload[current]
 .endc
 
 .end

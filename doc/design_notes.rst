@@ -87,6 +87,15 @@ On the extracted core the phase margin at the drive/pg break falls from 50.4 to 
 
 The loopgain testbench takes its operating point from a transient (optran). With the n1 track away from drive, one run (tt, 1.5 V, -40 C, 300 uA) ended with a time step too small at ibias, although a plain transient of the same netlist settles at 1.2002 V. Small changes of the wiring can therefore turn a loopgain run into an error, which the sign-off reports as a failed run.
 
+Behavioural model
+-----------------
+
+model/ldo.va follows the transistor circuit node for node at n1, nd, the Cc branch, the n1 shunt, the boost diode and pg, and lumps the bias, the run sequencing and the soft start away. Its parameters come from block runs of the extracted core and the schematic pass device and divider at the corner of the run (bench/model.tcl). Capacitances and resistances are read from AC admittances at n1, nd, sense and the output with the output and pass gate held, the amplifier gain and its dominant pole from the error at inn, and the device laws of stage 2, the boost sensor, the boost diode and the pass device from a forced sweep of n1 and a DC sweep of the pass gate, each fitted with an interpolated weak-to-strong inversion law through three points.
+
+The first cut had no node for the boost diode, so the boost followed n1 at once. The transistor boost waits about 80 ns while XMB1 charges the gates of XMB2 to XMB4 (sense, 0.18 pF) up to their threshold, and the first dip of the output forms in that time. Without it the model undershoot was 32% below the transistors' at tt. The sense node with its measured capacitance brought the gap to 11%.
+
+The first comparison read both waveforms after ngspice's linearize at the 0.1 us print step, which cut the 50 ns first dip of the transistor output, so ff showed 32% with the sense node in place. The undershoot is now read on the raw time points of both runs, and the model lies 14.0 to 14.5% below the transistors at tt, ss and ff (signoff sim signoff/ldo.toml model --corner tt,ss,ff). The remaining gap has not been traced. One candidate is the tail boost through XMB4, which the model folds into the measured ratio of boost current to sensor current instead of following it in time.
+
 Compensation
 ------------
 

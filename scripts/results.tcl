@@ -1,3 +1,6 @@
+source [file join [file dirname [info script]] run_info.tcl]
+interp alias {} slurp {} run::slurp
+
 set core_configs [lassign $argv config readme]
 set name [file rootname [file tail $config]]
 set table_file build/signoff/$name/spec/table.md
@@ -11,27 +14,15 @@ foreach file [list $table_file $report_file $wall_file $readme] {
     }
 }
 
-proc slurp {file} {
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-set report [slurp $report_file]
-if {![regexp {"verdict"\s*:\s*"([^"]+)"} $report -> verdict]} {
-    puts stderr "results: no verdict in $report_file"
+if {[catch {
+    set verdict [run::verdict $report_file]
+    lassign [run::wall $wall_file] wall cores
+} message]} {
+    puts stderr "results: $message"
     exit 1
 }
-set commit [string trim [exec git rev-parse --short HEAD]]
-if {[exec git status --porcelain --untracked-files=no -- spice bench signoff scripts] ne ""} {
-    append commit " with uncommitted changes"
-}
-set stamp [clock format [file mtime $report_file] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
-if {[scan [slurp $wall_file] "%d %d" wall cores] != 2} {
-    puts stderr "results: $wall_file does not hold the wall time and the core count"
-    exit 1
-}
+set commit [run::commit]
+set stamp [run::finished $report_file]
 
 # figures that no row judges, read from the logs of the same run
 set extras {
@@ -81,9 +72,10 @@ append block "\nOther figures of the same run, which no row judges:\n\n" $rows
 # the drawn core's own configuration
 foreach core $core_configs {
     set core_name [file rootname [file tail $core]]
-    set core_report [slurp build/signoff/$core_name/report.json]
-    if {![regexp {"verdict"\s*:\s*"([^"]+)"} $core_report -> core_verdict]
-            || [scan [slurp build/signoff/$core_name.wall_s] "%d %d" core_wall core_cores] != 2} {
+    if {[catch {
+        set core_verdict [run::verdict build/signoff/$core_name/report.json]
+        lassign [run::wall build/signoff/$core_name.wall_s] core_wall core_cores
+    }]} {
         puts stderr "results: no verdict or wall time for $core_name"
         exit 1
     }

@@ -1,12 +1,8 @@
 # inure-rail
 
-inure-rail is a capacitor-less low-dropout regulator for the always-on 1.2 V domain of a battery-powered SoC, in IHP SG13G2 with sg13_hv devices only. It takes a 1.5 to 3.3 V cell rail and a 1.0 V reference, and holds 1.2 V into loads of 10 uA to 5 mA with 100 pF on chip, drawing under 14 uA of ground current at no load.
+inure-rail is a capacitor-less low-dropout regulator for the always-on 1.2 V domain of a battery-powered SoC, in IHP SG13G2 with sg13_hv devices only. It takes a 1.5 to 3.3 V cell rail and a 1.0 V reference, and holds 1.2 V into loads of 10 uA to 5 mA with 100 pF on chip, drawing under 14 uA of ground current at no load. A two-stage error amplifier with a slew-rate boost drives a PMOS pass device, and ldo_bias sequences the start from the supply and the reference.
 
-A two-stage error amplifier drives the gate of a PMOS pass device. Stability comes from indirect Miller compensation (Cc and Rz from the output into the mirror's diode node) and an inner Miller capacitor Cm from the pass gate to the output. Four transistors inside the amplifier's own branches form the slew-rate boost: when the output drops, they pull the pass gate down hard, and they carry no standing current of their own.
-
-The input pair is split by 590 kOhm of rppd between the halves of its tail, which lowers its transconductance to about 3 uA/V and carries no DC current, so the tail keeps its headroom at 1.5 V. Each tail half carries 2.5 uA. A 1.4 pF capacitor in series with 800 kOhm on n1 puts the pole of the Cc loop below the output pole at light load. Stage 2 sinks 0.33 uA, and the loop crosses over near 30 kHz. The boost sensor is a PMOS from n1 to a small diode with its gate on nd. n1 sits just below nd in steady state, so the sensor is off, and a drop at the output opens it through Cc and the pair. The diode is mirrored 40 times onto the pass gate and 0.75 times into the tail. The divider draws 3 uA, which also keeps the output pole above the crossover at no load.
-
-ldo_bias sequences the start. Its output run stays low until the reference is up, VIN has risen above 1.45 V and VIN has stopped rising, and then a latch holds it through later supply edges until VIN falls below 1.3 V, above the supply at which the pass device drops out. While run is low, the pass gate is held at VIN and the boost is held off. When run rises, the pair sees the reference through a 1 MOhm and 4 pF soft start, and the charging current of the soft-start capacitor is mirrored into the pass-gate drive and into nd, so the loop follows the rising output without slewing.
+The reference manual is doc/datasheet.md. It gives the pins, every row of the specification with its worst figure, the circuit, each behaviour with its plots, conditions and figures, the behavioural model and the drawn core. `make datasheet` writes it from the last whole run and the records, and it is not edited by hand.
 
 ```
  VIN ────┬──────────────────────┬─────────────────────┐
@@ -42,7 +38,7 @@ drive holds the drains of stage 2, the boost, the hold-off and the soft-start fe
 ## Results
 
 <!-- results: written by scripts/results.tcl -->
-From `signoff run signoff/ldo.toml` on commit 54a57fb with uncommitted changes, finished 2026-12-24 10:14 UTC, verdict OPEN, 935 s wall time on 8 cores. ldo_core is extracted from its layout in every row, and ldo_bias, ldo_pass and ldo_div are schematics with estimated wire loads, which is why signoff's status reads "on the schematic".
+From `signoff run signoff/ldo.toml` on commit 0c8dbc7 with uncommitted changes, finished 2026-12-24 15:41 UTC, verdict OPEN, 1384 s wall time on 8 cores. ldo_core is extracted from its layout in every row, and ldo_bias, ldo_pass and ldo_div are schematics with estimated wire loads, which is why signoff's status reads "on the schematic".
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -60,7 +56,7 @@ From `signoff run signoff/ldo.toml` on commit 54a57fb with uncommitted changes, 
 | largest output error from 1.2 V at 10 uA, 1 mA and 5 mA after power-up, every corner | at most 3 | 0.17683 | % | ff temp=125 vdd=3.3 | 0.021 | 0.17683 | met on the schematic |
 | reference output current at the end of the start-up run | at least 0.1 | 0.3641 | uA | ss iload=10u temp=-40 vdd=2.5 | 0.3641 | 0.71531 | met on the schematic |
 | current left in the reference's start-up device at the end of the start-up run | at most 10 | 0.011216 | nA | ff iload=10u temp=125 vdd=2.5 | 8.7976e-10 | 0.011216 | met on the schematic |
-| model undershoot against the transistor undershoot for the same load step and corner | at most 20 |  | % |  |  |  | not measured |
+| model undershoot against the transistor undershoot for the same load step and corner | at most 20 | 14.47 | % | ff | 14.02 | 14.47 | met on the schematic |
 | peak-to-peak output over the last 5 us of each load (10 uA, 50 uA, 300 uA, 1 mA, 3 mA, 5 mA), so that an inner loop hidden behind the loop-gain break shows as ringing | at most 2 | 0.063221 | mV | ff vdd=3.3 | 0.00042314 | 0.063221 | met on the schematic |
 | highest output during and after a 10 us supply ramp from 0 V to 1.5 V or 3.3 V | at most 1.32 | 1.2311 | V | ff iload=5m temp=-40 vdd=1.5 | 1.2001 | 1.2311 | met on the schematic |
 | time from the start of a supply ramp to 1.5 V or 3.3 V until the output stays within 1% of its final value | at most 50 | 48.459 | us | ss iload=5m temp=-40 vdd=1.5 | 21.633 | 48.459 | met on the schematic |
@@ -94,59 +90,63 @@ Other figures of the same run, which no row judges:
 | largest VIN minus pg before the reference is up, V | startup | 0.2619 | ff_iload_10u_temp_125_vdd_1.5 | 0.7223 | ss_iload_5m_temp_-40_vdd_3.3 |
 | lowest output during start-up, V | startup | -0.007898 | ff_iload_5m_temp_125_vdd_3.3 | 0 | tt_iload_10u_temp_125_vdd_2.5_sample_5 |
 
-From `signoff run signoff/ldo_core.toml` in the same check, verdict PASS, 298 s wall time on 8 cores, with DRC, LVS and extraction of the drawn core:
+From `signoff run signoff/ldo_core.toml` in the same check, verdict PASS, 323 s wall time on 8 cores, with DRC, LVS and extraction of the drawn core:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | worst loop phase margin over loads of 10 uA to 5 mA with 100 pF, with ldo_core drawn and extracted | at least 45 | 46.053 | deg | ss temp=-40 vdd=3.3 | 46.053 | 90.115 | met |
 <!-- end of results -->
 
-The rows still open are listed in signoff/pending with their reasons: the output on supply edges and on a load release from 5 mA, and the model's agreement, whose model is not built yet. The causes and the attempts made are in doc/design_notes.rst.
+The rows still open are listed in signoff/pending with their reasons: the output on supply edges and after load releases. The causes and the attempts made are in doc/design_notes.rst.
 
 Only a verdict of SIGNOFF PASS is signed off. Rows that are not met yet, and parts of the specification that are not built yet, are listed in signoff/pending with their reasons, and `make check` prints that list.
 
 ## Running it
 
-On a fresh machine with the PDK, ngspice 45, Magic, netgen, KLayout's Python module and signoff installed:
+On a fresh machine with the PDK, ngspice 45, OpenVAF, Magic, netgen, KLayout's Python module and signoff installed:
 
 ```
-bash .ci/run                            # installs tcl and tcllib, then runs make check
+bash .ci/run                            # installs tcl, tcllib, make and gnuplot, runs make check and draws the plots
 make sim BENCH=loadstep CORNER=ss       # one testbench at one corner
 make layout                             # build/gds/ldo_core.gds from layout/ldo_core.tcl
 make drc lvs pex                        # the drawn core through signoff/ldo_core.toml
 make layout_png                         # doc/ldo_core_layout.png
-make results                            # the results table below, from the last whole run
+make results                            # the Results table above, from the last whole run
+make model                              # the model against the transistors at one corner, CORNER=tt by default
+make records                            # psrr, zout and noise at every corner, the transistor train at tt and the model train at every corner, about 5 minutes
+make datasheet                          # doc/plots and doc/datasheet.md, after make signoff and make records when their outputs are missing
 ```
 
-`make check` is the test command. It runs the tests (tclsh tests/run.tcl), draws ldo_core, measures two kit rules on it (scripts/kit_rules.py) and then runs `signoff run` on every configuration in signoff/: signoff/ldo.toml for the regulator and signoff/ldo_core.toml for the drawn core. The benches are iq, vout, regulation, dropout, loopgain, loadstep, line, startup, psrr, dip, release and edges, and the corners are tt, ss and ff. Every row of signoff/ldo.toml runs with the extracted ldo_core and the schematics of ldo_bias, ldo_pass and ldo_div, which keep estimated wire loads.
+`make check` is the test command. It runs the tests (tclsh tests/run.tcl), draws ldo_core, measures two kit rules on it (scripts/kit_rules.py) and then runs `signoff run` on every configuration in signoff/: signoff/ldo.toml for the regulator and signoff/ldo_core.toml for the drawn core. The benches of the rows are iq, vout, regulation, dropout, loopgain, loadstep, line, startup, psrr, dip, release, edges and model, and the corners are tt, ss and ff. The zout, noise and train benches have no row and run in `make records`. Every row of signoff/ldo.toml runs with the extracted ldo_core and the schematics of ldo_bias, ldo_pass and ldo_div, which keep estimated wire loads.
+
+`make model` compiles model/ldo.va, fits its parameters at one corner from block runs of the transistor netlist (bench/model.tcl) and prints them with the undershoot of the model and of the transistors on the same load step. `make records` writes build/records/psrr.csv, zout.csv, noise.csv, train_tt_transistors.csv and train_model.csv, each headed by the run folders it comes from. `make datasheet` draws doc/plots with scripts/plots.tcl and writes doc/datasheet.md with scripts/datasheet.tcl from doc/datasheet.in. It stops with an error when an input file, column, row or parameter is missing.
 
 | Tool | Use |
 |---|---|
 | signoff | the sign-off command, which runs every testbench at every corner and holds each figure to the specification, and runs DRC, LVS and extraction of the drawn core |
 | ngspice 45 | simulation, with the PDK's OSDI models |
 | IHP SG13G2 PDK (ihp-sg13g2 under PDK_ROOT) | device models and the sg13g2 device generators |
+| OpenVAF | compiles the Verilog-A model for ngspice |
 | Magic | draws ldo_core from layout/ldo_core.tcl with the kit's device generators |
 | netgen | LVS, run by signoff |
 | KLayout Python module (in PYTHON_EXE) | adds the resistor marker layers to Magic's GDS, the kit-rule script and the layout picture |
-| tclsh 8.6 with tcllib | measurement library and its tests |
+| tclsh 8.6 with tcllib | measurement library, its tests, the records and the datasheet |
+| gnuplot (Debian package gnuplot-nox) | the datasheet plots |
 | GNU make | targets |
 
-.ci/run installs tcl, tcllib and make from Debian where they are missing. ngspice, the PDK, Magic, netgen, KLayout and signoff belong to the machine image, and .ci/run stops with an error when one of them is missing. The targets model and datasheet are not built yet, and stop with an error.
+.ci/run installs tcl, tcllib, make and gnuplot-nox from Debian where they are missing. ngspice, OpenVAF, the PDK, Magic, netgen, KLayout and signoff belong to the machine image, and .ci/run stops with an error when one of them is missing.
 
-## Drawn core
-
-ldo_core is drawn by layout/ldo_core.tcl, which places the kit's generated devices in rows and wires them on one metal4 track per net. The input pair is common-centroid with a dummy at each end of both rows, the tail halves share one centre with the bias diode and the stage-2 sink in an interleaved array of 2 um by 30 um units, and the mirror, M5 and the boost sensor share the 4 um by 4 um unit. Cc, Cm, Cn and the soft-start capacitor are arrays of one 0.2 pF MIM unit, the resistors have a dummy strip on each side, and substrate ties lie within 10 um of every N+ area (scripts/kit_rules.py). layout/extblock.py adds the EXTBlock and nSD layers that Magic's GDS lacks over rppd and rhigh. The core is 403 um by 236 um, and its extracted wiring adds 2.47 pF.
-
-![ldo_core](doc/ldo_core_layout.png)
+The regulator has no logic. The specification asks for none, so there is no logic testbench, flow or logic fault.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | the cells |
-| bench/ | ngspice testbenches, with their post scripts in bench/post/ |
-| scripts/ | measure.tcl, the waveform measurement library, results.tcl and kit_rules.py |
+| bench/ | ngspice testbenches, with their post scripts in bench/post/, the model bench (model.tcl) and the load schedule of the train |
+| model/ | the Verilog-A model of the regulator |
+| scripts/ | measure.tcl, the waveform measurement library, results.tcl, plots.tcl, records.tcl, model_train.tcl, datasheet.tcl and the run details they share (run_info.tcl), fit.tcl (device-law fits of the model testbench), train_load.tcl and kit_rules.py |
 | layout/ | the layout script of ldo_core, the marker-layer patch and the picture script |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| tests/ | tests of the measurement library and the kit-rule script, their inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | design review, design notes and the layout picture (made by make layout_png) |
+| tests/ | tests of the measurement library, the fit procedures of the model testbench, the name checks of the make targets and the kit-rule script, their inputs in tests/cases/ and planted faults in tests/faults/ |
+| doc/ | the reference manual (datasheet.md, written from datasheet.in) with its plots in doc/plots, the design review, the design notes and the layout picture |
