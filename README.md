@@ -38,7 +38,7 @@ drive holds the drains of stage 2, the boost, the hold-off and the soft-start fe
 ## Results
 
 <!-- results: written by scripts/results.tcl -->
-From `signoff run signoff/ldo.toml` on commit 0c8dbc7 with uncommitted changes, finished 2026-12-24 15:41 UTC, verdict OPEN, 1384 s wall time on 8 cores. ldo_core is extracted from its layout in every row, and ldo_bias, ldo_pass and ldo_div are schematics with estimated wire loads, which is why signoff's status reads "on the schematic".
+From `signoff run signoff/ldo.toml` on commit 562a966, finished 2026-12-24 16:18 UTC, verdict OPEN, 1170 s wall time on 8 cores. ldo_core is extracted from its layout in every row, and ldo_bias, ldo_pass and ldo_div are schematics with estimated wire loads, which is why signoff's status reads "on the schematic".
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -90,7 +90,7 @@ Other figures of the same run, which no row judges:
 | largest VIN minus pg before the reference is up, V | startup | 0.2619 | ff_iload_10u_temp_125_vdd_1.5 | 0.7223 | ss_iload_5m_temp_-40_vdd_3.3 |
 | lowest output during start-up, V | startup | -0.007898 | ff_iload_5m_temp_125_vdd_3.3 | 0 | tt_iload_10u_temp_125_vdd_2.5_sample_5 |
 
-From `signoff run signoff/ldo_core.toml` in the same check, verdict PASS, 323 s wall time on 8 cores, with DRC, LVS and extraction of the drawn core:
+From `signoff run signoff/ldo_core.toml` in the same check, verdict PASS, 373 s wall time on 8 cores, with DRC, LVS and extraction of the drawn core:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

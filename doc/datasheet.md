@@ -14,7 +14,7 @@ inure-rail is a capacitor-less low-dropout regulator for the always-on 1.2 V dom
 
 ## Specification
 
-The whole run is `signoff run signoff/ldo.toml` on commit 0c8dbc7 with uncommitted changes, finished 2026-12-24 15:41 UTC, verdict OPEN. The drawn core has its own configuration, `signoff run signoff/ldo_core.toml`, run in the same check and finished 2026-12-24 15:46 UTC, verdict PASS. Every figure below comes from one of these two runs, or from `make records` where a section says so. Only a verdict of SIGNOFF PASS is signed off.
+The whole run is `signoff run signoff/ldo.toml` on commit 562a966, finished 2026-12-24 16:18 UTC, verdict OPEN. The drawn core has its own configuration, `signoff run signoff/ldo_core.toml`, run in the same check and finished 2026-12-24 16:25 UTC, verdict PASS. Every figure below comes from one of these two runs, or from `make records` where a section says so. Only a verdict of SIGNOFF PASS is signed off.
 
 The source column says which netlist made each figure. ldo_core is extracted from its layout in every row, and ldo_bias, ldo_pass and ldo_div are schematics with estimated wire loads. signoff's own status text reads "on the schematic" for every row of signoff/ldo.toml, because that configuration is of kind models. A row is open when signoff/pending lists it, and its status then gives the best figure of the reason. Stretch rows are goals beyond the specification's limits.
 
@@ -438,7 +438,7 @@ The psrr testbench applies a small signal on the supply at 1 mA and gives the re
 | ff, 3.3 V, -40 °C | 1.2005 | 33.53 | 0.701 |
 | ff, 3.3 V, 125 °C | 1.2015 | 33.06 | 0.607 |
 
-From `make records`, build/records/transistors/spec/psrr (tt_temp_-40_vdd_1.5, tt_temp_125_vdd_1.5, tt_temp_-40_vdd_3.3, tt_temp_125_vdd_3.3, ss_temp_-40_vdd_1.5, ss_temp_125_vdd_1.5, ss_temp_-40_vdd_3.3, ss_temp_125_vdd_3.3, ff_temp_-40_vdd_1.5, ff_temp_125_vdd_1.5, ff_temp_-40_vdd_3.3, ff_temp_125_vdd_3.3), written to build/records/psrr.csv at 2026-12-24 15:55 UTC.
+From `make records`, build/records/transistors/spec/psrr (tt_temp_-40_vdd_1.5, tt_temp_125_vdd_1.5, tt_temp_-40_vdd_3.3, tt_temp_125_vdd_3.3, ss_temp_-40_vdd_1.5, ss_temp_125_vdd_1.5, ss_temp_-40_vdd_3.3, ss_temp_125_vdd_3.3, ff_temp_-40_vdd_1.5, ff_temp_125_vdd_1.5, ff_temp_-40_vdd_3.3, ff_temp_125_vdd_3.3), written to build/records/psrr.csv at 2026-12-24 16:31 UTC.
 
 `psrr_stretch` (stretch goal) is missed with 0.27216 dB at ss, 1.5 V, 125 °C against the specification's limit of at least 20 dB.
 
@@ -450,7 +450,7 @@ The zout testbench drives a small-signal current into the output at 10 uA, 1 mA 
 | ss, 1.5 V, -40 °C | 0.076 | 34.7 | 116.4 |
 | ff, 3.3 V, 125 °C | 0.0904 | 52 | 134.5 |
 
-From `make records`, build/records/transistors/spec/zout (tt, ss, ff), written to build/records/zout.csv at 2026-12-24 15:55 UTC.
+From `make records`, build/records/transistors/spec/zout (tt, ss, ff), written to build/records/zout.csv at 2026-12-24 16:31 UTC.
 
 The output noise is a .noise analysis of the netlist with the extracted ldo_core, integrated from 10 Hz to 100 kHz at 1 mA. The 1.0 V source inside the reference fixture is ideal, so the reference source's own noise is not in these figures. The noise of its 10 kOhm source resistor is counted.
 
@@ -460,7 +460,7 @@ The output noise is a .noise analysis of the netlist with the extracted ldo_core
 | ss, 1.5 V, -40 °C | 1.2 | 124.3 | 871.9 |
 | ff, 3.3 V, 125 °C | 1.2015 | 171.1 | 1117 |
 
-From `make records`, build/records/transistors/spec/noise (tt, ss, ff), written to build/records/noise.csv at 2026-12-24 15:55 UTC.
+From `make records`, build/records/transistors/spec/noise (tt, ss, ff), written to build/records/noise.csv at 2026-12-24 16:31 UTC.
 
 ## Load-step train
 
@@ -499,7 +499,7 @@ The train testbench steps the load through every ordered pair of 10 uA, 50 uA, 3
 | 3 mA | 5 mA | 73.56 | 71.99 | 2.13 | 15.35 | 10.64 | 10 | 3.28 |
 | 5 mA | 10 uA | 172.5 | 170.4 | 1.22 | 181.3 | 205.5 | 11.2 | 11 |
 
-From `make records`. The transistor train is the run build/records/train_tt/spec/train/tt at tt, 2.5 V, 27 C, written to build/records/train_tt_transistors.csv at 2026-12-24 15:55 UTC. The model train was run by scripts/model_train.tcl in build/records/model_train with the model cards of build/records/model, written to build/records/train_model.csv at 2026-12-24 15:56 UTC.
+From `make records`. The transistor train is the run build/records/train_tt/spec/train/tt at tt, 2.5 V, 27 C, written to build/records/train_tt_transistors.csv at 2026-12-24 16:31 UTC. The model train was run by scripts/model_train.tcl in build/records/model_train with the model cards of build/records/model, written to build/records/train_model.csv at 2026-12-24 16:31 UTC.
 
 | Source | Worst undershoot (mV) | Worst overshoot (mV) | Longest settling (us) |
 |---|---|---|---|
@@ -593,7 +593,7 @@ ldo_core is drawn by layout/ldo_core.tcl, which places the kit's generated devic
 
 ![ldo_core](ldo_core_layout.png)
 
-The drawn core covers 95270 um², and its extracted wiring adds 2.47 pF. `signoff run signoff/ldo_core.toml` finished 2026-12-24 15:46 UTC with verdict PASS, and its layout checks gave these results.
+The drawn core covers 95270 um², and its extracted wiring adds 2.47 pF. `signoff run signoff/ldo_core.toml` finished 2026-12-24 16:25 UTC with verdict PASS, and its layout checks gave these results.
 
 | Check | Status | Result |
 |---|---|---|
