@@ -21,8 +21,7 @@ proc write_file {name text} {
 
 proc deck {name title body} {
     global dir env
-    set header [string map {\r ""} "$title\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"]
-    write_file [file join $dir $name.sp] "$header$body\n.end\n"
+    write_file [file join $dir $name.sp] "$title\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n$body\n.end\n"
 }
 
 proc simulate {name} {
@@ -34,8 +33,11 @@ proc simulate {name} {
     set channel [open $log r]
     set text [read $channel]
     close $channel
-    if {[regexp -line {^(Error|ERROR)[: ].*$} $text line] || [string match "*simulation(s) aborted*" $text]} {
+    if {[regexp -line {^(Error|ERROR)[: ].*$} $text line]} {
         error "ngspice reported an error in $name.sp: $line"
+    }
+    if {[string match "*simulation(s) aborted*" $text]} {
+        error "ngspice aborted a simulation in $name.sp, see $log"
     }
     return $text
 }

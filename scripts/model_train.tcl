@@ -1,14 +1,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 
-proc slurp {path} {
-    if {![file isfile $path]} {
-        error "$path does not exist"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join $root scripts run_info.tcl]
+interp alias {} slurp {} run::slurp
 
 proc spill {path text} {
     set channel [open $path w]
@@ -19,20 +12,7 @@ proc spill {path text} {
 # train.csv rows keyed by transition
 proc transitions {path} {
     set rows [dict create]
-    set lines [split [string trim [slurp $path]] \n]
-    if {[lindex $lines 0] ne "from_a,to_a,undershoot_mv,overshoot_mv,settle_us"} {
-        error "$path does not start with the train header"
-    }
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != 5} {
-            error "$path: '$line' does not hold five fields"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field]} {
-                error "$path: '$field' is not a number"
-            }
-        }
+    foreach fields [run::train_rows $path] {
         dict set rows [lrange $fields 0 1] [lrange $fields 2 4]
     }
     if {[dict size $rows] != 30} {

@@ -12,25 +12,9 @@ set listing {}
 
 # run folders
 
-proc conditions {folder} {
-    set fields [split [file tail $folder] _]
-    set where [dict create corner [lindex $fields 0]]
-    foreach {key value} [lrange $fields 1 end] {
-        dict set where $key $value
-    }
-    return $where
-}
-
-proc number {text} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $text -> mantissa suffix]} {
-        error "'$text' is not a number"
-    }
-    if {$suffix eq ""} {
-        return [expr {double($mantissa)}]
-    }
-    return [expr {$mantissa * [dict get $scales [string tolower $suffix]]}]
-}
+source [file join [file dirname [file normalize [info script]]] run_info.tcl]
+interp alias {} conditions {} run::folder_conditions
+interp alias {} number {} run::number
 
 proc compare_runs {left right} {
     set order [expr {[lsearch -exact $::corner_order [dict get $left corner]] - [lsearch -exact $::corner_order [dict get $right corner]]}]

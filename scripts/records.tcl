@@ -11,15 +11,8 @@ namespace eval records {
     variable waveforms {psrr psrr.dat zout zout.dat noise noise.dat train train.dat}
 }
 
-proc records::slurp {path} {
-    if {![file isfile $path]} {
-        error "$path does not exist"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join [file dirname [file normalize [info script]]] run_info.tcl]
+interp alias {} records::slurp {} run::slurp
 
 # corner, supply and temperature from the header that signoff writes into run.sp
 proc records::conditions {run} {
@@ -122,7 +115,6 @@ proc records::table {folder bench target} {
 }
 
 proc records::train {folder target} {
-    variable number_pattern
     set runs [runs $folder train]
     if {[llength $runs] != 1} {
         error "$folder holds [llength $runs] runs of train, where one is expected"
@@ -131,26 +123,9 @@ proc records::train {folder target} {
     check_waveform $run train
     lassign [conditions $run] corner vdd temp
 
-    set path [file join $run train.csv]
-    set text [string trim [slurp $path]]
-    set lines [split $text \n]
-    set header "from_a,to_a,undershoot_mv,overshoot_mv,settle_us"
-    if {[lindex $lines 0] ne $header} {
-        error "$path does not start with the line $header"
-    }
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != 5} {
-            error "$path: '$line' does not have 5 fields"
-        }
-        foreach field $fields {
-            if {![regexp $number_pattern $field]} {
-                error "$path: '$field' in '$line' is not a number"
-            }
-        }
-    }
-    if {[llength $lines] < 2} {
-        error "$path holds no transitions"
+    set lines [list "from_a,to_a,undershoot_mv,overshoot_mv,settle_us"]
+    foreach row [run::train_rows [file join $run train.csv]] {
+        lappend lines [join $row ,]
     }
     write $target [list "# from $run at $corner, $vdd V, $temp C" {*}$lines]
 }

@@ -38,3 +38,51 @@ proc run::wall {wall_file} {
     }
     return [list $wall $cores]
 }
+
+# corner and conditions from a run folder name such as ss_temp_125_vdd_1.5
+proc run::folder_conditions {folder} {
+    set fields [split [file tail $folder] _]
+    set where [dict create corner [lindex $fields 0]]
+    foreach {key value} [lrange $fields 1 end] {
+        dict set where $key $value
+    }
+    return $where
+}
+
+# a number as ngspice or signoff prints it, with an optional scale suffix
+proc run::number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $text -> mantissa suffix]} {
+        error "'$text' is not a number"
+    }
+    if {$suffix eq ""} {
+        return [expr {double($mantissa)}]
+    }
+    return [expr {$mantissa * [dict get $scales [string tolower $suffix]]}]
+}
+
+# rows of a train.csv that bench/post/train.tcl wrote, each a list of five numbers
+proc run::train_rows {path} {
+    set lines [split [string trim [slurp $path]] \n]
+    set header "from_a,to_a,undershoot_mv,overshoot_mv,settle_us"
+    if {[lindex $lines 0] ne $header} {
+        error "$path does not start with the line $header"
+    }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            error "$path: '$line' does not have 5 fields"
+        }
+        foreach field $fields {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $field]} {
+                error "$path: '$field' in '$line' is not a number"
+            }
+        }
+        lappend rows $fields
+    }
+    if {[llength $rows] == 0} {
+        error "$path holds no transitions"
+    }
+    return $rows
+}
