@@ -21,6 +21,10 @@ if {[catch {
     puts stderr "results: $message"
     exit 1
 }
+if {[catch {set bench_seconds [run::bench_seconds build/signoff/$name/spec]} message]} {
+    puts stderr "results: $message"
+    exit 1
+}
 set commit [run::commit]
 set stamp [run::finished $report_file]
 
@@ -64,8 +68,19 @@ foreach {bench figure about} $extras {
     append rows [format "| %s | %s | %.4g | %s | %.4g | %s |\n" $about $bench {*}$least {*}$greatest]
 }
 
+# benches that cost the most CPU time
+set costs {}
+foreach {bench seconds} [lrange [lsort -stride 2 -index 1 -real -decreasing $bench_seconds] 0 9] {
+    lappend costs [format "%s (%.1f min)" $bench [expr {$seconds / 60.0}]]
+}
+if {[llength $costs] > 1} {
+    set costs "[join [lrange $costs 0 end-1] {, }] and [lindex $costs end]"
+} else {
+    set costs [lindex $costs 0]
+}
+
 set block "<!-- results: written by scripts/results.tcl -->\n"
-append block "From `signoff run $config` on commit $commit, finished $stamp, verdict $verdict, $wall s wall time on $cores cores. ldo_core is extracted from its layout in every row, and ldo_bias, ldo_pass and ldo_div are schematics with estimated wire loads, which is why signoff's status reads \"on the schematic\".\n\n"
+append block "From `signoff run $config` on commit $commit, finished $stamp, verdict $verdict, $wall s wall time on $cores cores. ldo_core is extracted from its layout in every row, and ldo_bias, ldo_pass and ldo_div are schematics with estimated wire loads, which is why signoff's status reads \"on the schematic\". The benches that cost the most CPU time were $costs, each the sum of its single-threaded simulation runs.\n\n"
 append block [string trim [slurp $table_file]] "\n"
 append block "\nOther figures of the same run, which no row judges:\n\n" $rows
 

@@ -86,3 +86,53 @@ proc run::train_rows {path} {
     }
     return $rows
 }
+
+# Seconds of simulation in one run folder, from the command file that signoff
+# writes as it starts the run to the last write of the run's log. ngspice prints
+# its own elapsed time only for some decks (iq does, loadstep does not), so the
+# file times are read instead. They agree with it to a few milliseconds, and
+# ngspice runs single-threaded, so the span stands for CPU time.
+proc run::simulation_seconds {folder} {
+    set seconds 0
+    set found 0
+    foreach command [glob -nocomplain -type f -directory $folder *.log.cmd] {
+        set log [file rootname $command]
+        if {[file tail $log] ni {run.log command.log}} {
+            continue
+        }
+        if {![file isfile $log]} {
+            error "$log is missing"
+        }
+        set span [expr {[file mtime $log] - [file mtime $command]}]
+        if {$span < 0} {
+            error "$log is older than [file tail $command]"
+        }
+        incr seconds $span
+        incr found
+    }
+    if {$found == 0} {
+        error "no run.log.cmd or command.log.cmd in $folder"
+    }
+    return $seconds
+}
+
+# simulation seconds of each bench in a spec folder, summed over its runs
+proc run::bench_seconds {spec} {
+    set benches [lsort [glob -nocomplain -type d -directory $spec *]]
+    if {[llength $benches] == 0} {
+        error "no bench folders in $spec"
+    }
+    set totals [dict create]
+    foreach bench $benches {
+        set runs [glob -nocomplain -type d -directory $bench *]
+        if {[llength $runs] == 0} {
+            error "no run folders in $bench"
+        }
+        set seconds 0
+        foreach folder $runs {
+            incr seconds [simulation_seconds $folder]
+        }
+        dict set totals [file tail $bench] $seconds
+    }
+    return $totals
+}

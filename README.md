@@ -103,23 +103,44 @@ Only a verdict of SIGNOFF PASS is signed off. Rows that are not met yet, and par
 
 ## Running it
 
-On a fresh machine with the PDK, ngspice 45, OpenVAF, Magic, netgen, KLayout's Python module and signoff installed:
+On a fresh machine with the PDK, ngspice 45, OpenVAF, Magic, netgen, KLayout's Python module and signoff installed, these two commands run the main job and the tests. The times are for 8 cores.
 
 ```
-bash .ci/run                            # installs tcl, tcllib, make and gnuplot, runs make check and draws the plots
-make sim BENCH=loadstep CORNER=ss       # one testbench at one corner
-make layout                             # build/gds/ldo_core.gds from layout/ldo_core.tcl
-make drc lvs pex                        # the drawn core through signoff/ldo_core.toml
-make layout_png                         # doc/ldo_core_layout.png
-make results                            # the Results table above, from the last whole run
-make model                              # the model against the transistors at one corner, CORNER=tt by default
-make records                            # psrr, zout and noise at every corner, the transistor train at tt and the model train at every corner, about 5 minutes
-make datasheet                          # doc/plots and doc/datasheet.md, after make signoff and make records when their outputs are missing
+make sim BENCH=loadstep CORNER=ss       # the load step at the slow corner, under a minute
+make check                              # the tests and the whole sign-off, about 25 minutes
 ```
 
 `make check` is the test command. It runs the tests (tclsh tests/run.tcl), draws ldo_core, measures two kit rules on it (scripts/kit_rules.py) and then runs `signoff run` on every configuration in signoff/: signoff/ldo.toml for the regulator and signoff/ldo_core.toml for the drawn core. The benches of the rows are iq, vout, regulation, dropout, loopgain, loadstep, line, startup, psrr, dip, release, edges and model, and the corners are tt, ss and ff. The zout, noise and train benches have no row and run in `make records`. Every row of signoff/ldo.toml runs with the extracted ldo_core and the schematics of ldo_bias, ldo_pass and ldo_div, which keep estimated wire loads.
 
+`make sim` runs one testbench at one corner on the extracted ldo_core, and draws the core first when build/gds/ldo_core.gds is missing or older than its scripts. It runs no mismatch samples unless SAMPLES=N asks for them, and it writes to build/sim/BENCH_CORNER, so the last whole run in build/signoff/ldo stays as it is. A bench takes from well under a minute (iq) to a few minutes. `make` alone lists the targets with their times. A misspelt name in BENCH, CORNER, SAMPLES or CELL, more than one name, or a lower-case variable such as corner=ss stops make with exit status 2 before any work. JOBS=N limits signoff to N cores.
+
+The other targets:
+
+| Command | What it does | Time on 8 cores |
+|---|---|---|
+| `make test` | the tests alone | seconds |
+| `make layout` | build/gds/ldo_core.gds from layout/ldo_core.tcl | seconds |
+| `make drc lvs pex` | one whole run of signoff/ldo_core.toml, with DRC, LVS, extraction, the loop-gain row on the extracted core and the planted layout fault, and its reports in build/signoff/ldo_core, then build/extracted/ldo_core.spice. Any of the three names, alone or together, makes this one run. | about 6 minutes |
+| `make kit_rules` | two kit rules on the drawn core | seconds |
+| `make layout_png` | doc/ldo_core_layout.png | seconds |
+| `make model` | the model against the transistors at one corner, CORNER=tt by default | about 2 minutes |
+| `make records` | psrr, zout and noise at every corner, the transistor train at tt and the model train at every corner | about 6 minutes |
+| `make signoff` | every configuration in signoff/, as in `make check` without the tests and the kit rules | about 25 minutes |
+| `make results` | the Results table above, from the last whole run | seconds |
+| `make plots` | doc/plots from the last whole run | seconds, or about 25 minutes when `make signoff` runs first |
+| `make datasheet` | doc/plots and doc/datasheet.md from the last whole run and the records | seconds, or up to about 31 minutes when `make signoff` and `make records` run first |
+
+`make plots` and `make datasheet` run `make signoff` first when build/signoff/ldo holds no whole run, and `make datasheet` runs `make records` when build/records holds none. Each says so on stderr before it starts.
+
 `make model` compiles model/ldo.va, fits its parameters at one corner from block runs of the transistor netlist (bench/model.tcl) and prints them with the undershoot of the model and of the transistors on the same load step. `make records` writes build/records/psrr.csv, zout.csv, noise.csv, train_tt_transistors.csv and train_model.csv, each headed by the run folders it comes from. `make datasheet` draws doc/plots with scripts/plots.tcl and writes doc/datasheet.md with scripts/datasheet.tcl from doc/datasheet.in. It stops with an error when an input file, column, row or parameter is missing.
+
+In CI, .ci/run does the whole job in about 25 minutes:
+
+```
+bash .ci/run                            # installs the Debian packages, then runs make check and make plots
+```
+
+.ci/run installs tcl, tcllib, make and gnuplot-nox from Debian where they are missing. ngspice, OpenVAF, the PDK, Magic, netgen, KLayout and signoff belong to the machine image, and .ci/run stops with an error when one of them is missing.
 
 | Tool | Use |
 |---|---|
@@ -133,8 +154,6 @@ make datasheet                          # doc/plots and doc/datasheet.md, after 
 | tclsh 8.6 with tcllib | measurement library, its tests, the records and the datasheet |
 | gnuplot (Debian package gnuplot-nox) | the datasheet plots |
 | GNU make | targets |
-
-.ci/run installs tcl, tcllib, make and gnuplot-nox from Debian where they are missing. ngspice, OpenVAF, the PDK, Magic, netgen, KLayout and signoff belong to the machine image, and .ci/run stops with an error when one of them is missing.
 
 The regulator has no logic. The specification asks for none, so there is no logic testbench, flow or logic fault.
 
