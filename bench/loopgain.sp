@@ -6,24 +6,19 @@ ldo loop gain from 10 ua to 5 ma at two breaks
 vin vin 0 dc {vdd}
 xvref vref 0 bench_vref
 xcload vout 0 bench_cload
-* current load that fades out below 1 v, so that the transient operating point
-* does not drag the output far below ground; at 1.2 v it is an ideal sink
+* load that fades out below 1 v
 .param iload=10u
 bload vout 0 i={iload} * min(1, max(0, v(vout)))
 xdut vin vref vout 0 vfb inn drive pg ldo_loop
 
 * middlebrook double injection at each break
-* the feedback break leaves the cc loop through nd closed, and the pass-gate
-* break opens both loops, so the margin is judged at each
 vbreak1 inn vfb dc 0 ac 0
 ibreak1 0 vfb dc 0 ac 0
 vbreak2 pg drive dc 0 ac 0
 ibreak2 0 drive dc 0 ac 0
 
 .control
-* The operating point comes from a 200 us transient from a supply step, so the
-* self-biased reference and the hold-off start as they do at power-up. Newton
-* iteration and stepping found non-regulating solutions at some corners.
+* operating point from a power-up transient, because newton finds non-regulating ones
 optran 0 0 0 100n 200u 0
 save vout vfb inn drive pg i(vbreak1) i(vbreak2)
 set wr_singlescale

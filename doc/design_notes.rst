@@ -9,7 +9,7 @@ Revision 2
 The first cut regulated small-signal at every corner, but its pass gate was not under control in large signal. The gate (pg) is tied to the output by Cm, pulled down by stage 2 and by the boost, and pulled up by M5 only once n1 falls. Revision 2 keeps the five blocks and changes how the regulator starts, how stage 1 carries a supply slope and how the loop is judged.
 
 Sequencing
-   ldo_bias drives run to ldo_core. run is low while the reference is down (hold_n low), while VIN rises faster than about 0.045 V/us (the slope detector, 1 pF into a pre-biased diode against 60 nA), and until VIN has risen above 1.45 V (VIN over an rhigh divider against VREF, with a 3 us delay on the rising side). A latch sets run once all three allow it and holds it through later supply edges, so a slope alone never clears it. hold_n clears it, and so does VIN falling below 1.3 V, because the divider tap moves while run is high. The clearing level lies above the 1.23 to 1.27 V at which the pass device drops out at 5 mA, so the loop never meets a rising supply from dropout. When VIN collapses, XMREARM drags hold_n down with VIN, so the start-up device fires again on the return. hold_n stays inside ldo_bias.
+   ldo_bias drives run to ldo_core. run is low while the reference is down (hold_n low), while VIN rises faster than about 0.045 V/us (the slope detector, 1 pF into a pre-biased diode against 60 nA), and until VIN has risen above 1.45 V (VIN over an rhigh divider against VREF, with a 3 us delay on the rising side). A latch sets run once all three allow it and holds it through later supply edges, so a slope alone never clears it. hold_n clears it, and so does VIN falling below 1.3 V, because the divider tap moves while run is high. The clearing level lies above the 1.23 to 1.27 V at which the pass device drops out at 5 mA, so the loop never meets a rising supply from dropout. The 150 mV of hysteresis covers 5 mA through a 30 Ohm source. On the rising side, 30 nA charges 0.1 pF on the supply node, a delay of about 3 us, because pbias lags a fast rise of VIN. When VIN collapses, XMREARM drags hold_n down with VIN, so the start-up device fires again on the return. hold_n stays inside ldo_bias.
 
 Hold-off
    While run is low, XMOFF holds drive at VIN, and XMSENSE holds the boost's sense node at ground so that nothing fights the hold-off.
@@ -27,7 +27,7 @@ Ports
    ldo_core and ldo_loop have drive (the drains of stage 2, the boost, the hold-off and the soft-start feedforward) and pg (Cm and the pass gate). ldo joins them. ldo_bias has the ports vin, vref, vss, ibias and run, since the supply level is judged against VREF.
 
 Breaks
-   The loopgain testbench breaks the loop at vfb/inn and at drive/pg and prints pm_deg for each break at every load, so phase_margin judges both. The drive/pg break opens the Cc loop through nd as well. At vfb/inn the loop crosses over at 26 to 42 kHz with at least 81.9 degrees. At drive/pg it crosses over at 184 to 496 kHz with at least 50.4 degrees and 8.9 dB of gain margin on the schematic, both worst at ss, -40 C, 3.3 V and 10 uA, and with at least 46.1 degrees with the extracted core (Drawn core).
+   The loopgain testbench breaks the loop at vfb/inn and at drive/pg and prints pm_deg for each break at every load, so phase_margin judges both. The drive/pg break opens the Cc loop through nd as well, and the vfb/inn break leaves it closed. At vfb/inn the loop crosses over at 26 to 42 kHz with at least 81.9 degrees. At drive/pg it crosses over at 184 to 496 kHz with at least 50.4 degrees and 8.9 dB of gain margin on the schematic, both worst at ss, -40 C, 3.3 V and 10 uA, and with at least 46.1 degrees with the extracted core (Drawn core).
 
    The circuit opened at drive/pg has no right-half-plane pole. Its return ratio, swept from 1 Hz to 1 GHz with continuous phase, is below 0 dB wherever its phase is at or beyond -180 degrees, so its Nyquist plot does not encircle -1, and the closed loop is stable (settled_ripple and noload_ripple). By the Nyquist criterion the opened loop then has no pole in the right half-plane. A pole-zero analysis of the opened circuit was tried once at tt and did not run, because with pg held at its operating point drive has a DC gain of about 25,000 and its operating point did not converge.
 
@@ -138,7 +138,7 @@ No-load limit cycle
    A boost sensor of 10 um by 0.5 um fired on the slow droop at no load and set up a 250 mV limit cycle, since stage 2 pulls pg down with only 0.1 uA and the boost latched through its tail device. The sensor is 4 um by 1 um, which removed it at every corner.
 
 Operating point of the AC testbenches
-   Newton iteration and gmin or source stepping found non-regulating solutions (1.156 V at ss, 3.3 V and 10 uA) or failed at other corners. The loopgain and psrr testbenches take the operating point from a 200 us transient from a supply step (``optran``), load the output through a source that fades out below 1 V, and give no phase margin or rejection unless the output sits within 20 mV of 1.2 V.
+   Newton iteration and gmin or source stepping found non-regulating solutions (1.156 V at ss, 3.3 V and 10 uA) or failed at other corners. The loopgain and psrr testbenches take the operating point from a 200 us transient from a supply step (``optran``), so that the self-biased reference and the hold-off start as they do at power-up. They load the output through a source that fades out below 1 V, so that the transient does not drag the output far below ground, and give no phase margin or rejection unless the output sits within 20 mV of 1.2 V.
 
 Reference
 ---------

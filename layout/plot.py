@@ -29,6 +29,17 @@ while not layers.at_end():
 
 # labels are drawn to the right of their points, so the margin is wider there
 box = view.cellview(0).layout().top_cell().dbbox()
-extent = db.DBox(box.left - 5, box.bottom - 5, box.right + 12, box.top + 5)
+extent = db.DBox(box.left - 5, box.bottom - 14, box.right + 12, box.top + 5)
+
+# scale bar
+bar = lay.Annotation()
+bar.p1 = db.DPoint(box.left, box.bottom - 8)
+bar.p2 = db.DPoint(box.left + 20, box.bottom - 8)
+bar.style = lay.Annotation.StyleRuler
+bar.outline = lay.Annotation.OutlineDiag
+bar.fmt = "20 um"
+view.set_config("ruler-color", "#000000")
+view.insert_annotation(bar)
+
 view.zoom_box(extent)
 view.save_image(png, width, round(width * extent.height() / extent.width()))

@@ -453,10 +453,9 @@ proc sheet::spec_entries {config dir source} {
         } else {
             error "[file join $dir spec values.csv] has no value of $name"
         }
+        set origin [expr {$source eq "layout" ? "extracted core" : "extracted core with schematic bias, pass and divider"}]
         if {[string match model.* [dict get $row figure]]} {
-            set origin "model against extracted core"
-        } else {
-            set origin "extracted core"
+            set origin "model against $origin"
         }
         lappend entries [dict create name $name about [dict get $row about] limit "[dict get $line Limit] $unit" \
             worst $worst where $where status $status source $origin unit $unit]

@@ -123,15 +123,7 @@ proc style {where} {
 # data files
 
 proc read_table {file columns} {
-    if {![file isfile $file]} {
-        error "missing data file $file"
-    }
-    if {[catch {open $file r} channel]} {
-        error "cannot open $file: $channel"
-    }
-    set text [read $channel]
-    close $channel
-
+    set text [run::slurp $file]
     set header {}
     set line_number 0
     foreach line [split $text \n] {
@@ -296,7 +288,7 @@ proc plot_loopgain {} {
                 lappend gain_lines "\$run$index using 1:2 with lines [style $where] title '[label $where]'"
                 lappend phase_lines "\$run$index using 1:3 with lines [style $where] notitle"
             }
-            set script [preamble $png 480]
+            set script [preamble $png 600]
             append script $blocks [string map [list @TITLE@ "Loop gain at [current_label $load], $where_broken" \
                     @GAIN@ [join $gain_lines ", \\\n    "] @PHASE@ [join $phase_lines ", \\\n    "]] {
 set multiplot title '@TITLE@'
@@ -593,9 +585,16 @@ proc plot_model {} {
         }
         incr index
         append blocks [datablock run$index {*}[dict values [window $table {time vout_transistors vout_model} {*}$range]]]
-        set shown [lsearch -all -inline -not -regexp [dict keys $where] {^(corner|folder)$}]
+
+        # the folder names only the corner, so supply and temperature come from signoff's header
+        set header [run::slurp [file join [dict get $where folder] header.spice]]
+        if {![regexp -line {^\.temp\s+(\S+)} $header -> temp] || ![regexp -line {^\.param\s+vdd\s*=\s*(\S+)} $header -> vdd]} {
+            error "[file join [dict get $where folder] header.spice] gives no temperature or supply"
+        }
+        dict set where temp $temp
+        dict set where vdd $vdd
         set color [lindex $colors [expr {($index - 1) % [llength $colors]}]]
-        lappend lines "\$run$index using (\$1 * 1e6):2 with lines lc rgb '$color' dt 1 lw 1.5 title '[label $where $shown]'"
+        lappend lines "\$run$index using (\$1 * 1e6):2 with lines lc rgb '$color' dt 1 lw 1.5 title '[label $where]'"
         lappend lines "\$run$index using (\$1 * 1e6):3 with lines lc rgb '$color' dt 2 lw 1.5 notitle"
     }
     lappend lines "NaN with lines lc rgb '#404040' dt 1 lw 1.5 title 'transistors'"

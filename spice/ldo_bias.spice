@@ -11,14 +11,12 @@ XM4 pbias pbias vin vin sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u p
 XMOUT ibias pbias vin vin sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one to one with xm4
 
 * start-up and reference-up flag
-* keep xmsink near 1/200 of xm1. On a fast vin step xmstart floods nbias, and a
-* stronger sink would then beat xmhold and latch the start-up on.
+* keep xmsink near 1/200 of xm1, or a fast vin step latches the start-up on
 XMSTART nbias hold_n vin vin sg13_hv_pmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long, leaks pA at ff and 125 C
 XMHOLD hold_n pbias vin vin sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ quarter of xm4, lifts hold_n once the core runs
 XMSINK hold_n nbias vss vss sg13_hv_nmos w=0.3u l=12u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 1/200 of xm1, about 2 nA
 XCHOLD hold_n vss cap_cmim w=8u l=8u $ 96 fF, powers hold_n up low
-* when vin collapses the reference stops and nothing holds hold_n, so xmrearm
-* drags it down with vin and the start-up device fires again on the return
+* re-arm on a supply collapse
 XMREARM hold_n hold_n vin vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ diode to vin, outruns the drain junctions
 
 * vin slope detector
@@ -29,14 +27,7 @@ XMDET slope slope vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u
 XMCMP quiet slope vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copies the slope current
 XMTH quiet pbias vin vin sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 60 nA, so slopes above 0.045 V/us hold run low
 
-* supply level
-* the beta multiplier keeps running down to about 1 V, so a dip to that level
-* would leave run high with the pass gate driven to 0 V. vin is compared with
-* vref through a divider instead. run is set above 1.45 V and cleared below
-* 1.3 V, above the 1.23 to 1.27 V at which the pass device drops out at 5 mA,
-* so the loop never meets a rising supply from dropout. the 150 mV of
-* hysteresis covers 5 mA through a 30 ohm source. supply rises through 30 nA
-* into 0.1 pF, about 3 us, because pbias lags a fast rise.
+* supply level against vref
 XRUP vin tap vss rhigh w=0.5u l=510u b=0 $ 1.5 Mohm
 XRHY tap divided vss rhigh w=0.5u l=1020u b=0 $ 3 Mohm, vin/1.45 at divided
 XMHY vin run_n tap vin sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ shorts xrup while run is high, so run clears at 1.3 V
@@ -59,9 +50,7 @@ XMVN supply ok_n vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XCSUP supply vss cap_cmim w=8u l=8u $ 0.1 pF
 
 * run latch
-* run_n = not(hold_n and supply and (quiet or run)): set once the reference is
-* up and vin has stopped rising, kept through later supply edges, cleared with
-* hold_n or supply
+* run_n = not(hold_n and supply and (quiet or run))
 XMNS run_n supply high vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPS run_n supply vin vin sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNA high hold_n latch vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

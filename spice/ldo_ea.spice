@@ -9,7 +9,7 @@ XMTAIL2 tailn ibias vss vss sg13_hv_nmos w=30u l=30u ng=15 as=6.12p ad=5.1p ps=4
 XM1 nd inp tailp vss sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ weak inversion, 40 um2 for offset
 XM2 n1 inn tailn vss sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ matches xm1
 XRS tailp tailn vss rppd w=0.5u l=1160u $ splits the tail to cut gm1 to about 3 uA/V, rppd for its low tempco
-XM3 nd nd vin vin sg13_hv_pmos w=40u l=4u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u $ ten fingers at 0.1 uA, area for offset since gm3/gm1 is about 8
+XM3 nd nd vin vin sg13_hv_pmos w=40u l=4u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u $ ten fingers at 0.25 uA, area for offset since gm3/gm1 is about 8
 XM4 n1 nd vin vin sg13_hv_pmos w=40u l=4u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u $ matches xm3
 
 * stage 2
