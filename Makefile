@@ -51,19 +51,19 @@ help:
 	@echo "Targets, with their time on 8 cores:"
 	@echo
 	@echo "  make sim BENCH=loadstep CORNER=ss   one testbench at one corner on the extracted core, well under a minute to a few minutes"
-	@echo "  make check                          the tests, the kit rules and every configuration in signoff/, about 25 minutes"
+	@echo "  make check                          the tests, the kit rules and every configuration in signoff/, about 40 minutes"
 	@echo
 	@echo "  make test                           the tests alone, seconds"
 	@echo "  make layout                         build/gds/ldo_core.gds from layout/ldo_core.tcl, seconds"
-	@echo "  make drc lvs pex                    signoff/ldo_core.toml whole and build/extracted/ldo_core.spice, about 6 minutes"
+	@echo "  make drc lvs pex                    signoff/ldo_core.toml whole and build/extracted/ldo_core.spice, about 10 minutes"
 	@echo "  make kit_rules                      two kit rules on the drawn core, seconds"
 	@echo "  make layout_png                     doc/ldo_core_layout.png, seconds"
 	@echo "  make model                          the model fitted and compared at CORNER, about 2 minutes"
 	@echo "  make records                        psrr, zout, noise and the load-step trains for the datasheet, about 6 minutes"
-	@echo "  make signoff                        every configuration in signoff/, about 25 minutes"
+	@echo "  make signoff                        every configuration in signoff/, about 40 minutes"
 	@echo "  make results                        the Results table of README.md from the last whole run, seconds"
-	@echo "  make plots                          doc/plots, seconds, or about 25 minutes when make signoff runs first"
-	@echo "  make datasheet                      doc/plots and doc/datasheet.md, seconds, or up to about 31 minutes"
+	@echo "  make plots                          doc/plots, seconds, or about 40 minutes when make signoff runs first"
+	@echo "  make datasheet                      doc/plots and doc/datasheet.md, seconds, or up to about 46 minutes"
 	@echo "                                      when make signoff and make records run first"
 	@echo
 	@echo "Variables: BENCH ($(BENCHES)),"
@@ -152,7 +152,7 @@ SIGNOFF_OUT := build/signoff/ldo
 # under make -n as well, where the sub-make only prints.
 plots:
 	@if [ ! -f $(SIGNOFF_OUT)/spec/values.csv ] || [ ! -f $(SIGNOFF_OUT).wall_s ]; then \
-	    echo "no whole run in $(SIGNOFF_OUT); running make signoff first, about 25 minutes on 8 cores" >&2; \
+	    echo "no whole run in $(SIGNOFF_OUT); running make signoff first, about 40 minutes on 8 cores" >&2; \
 	    $(MAKE) --no-print-directory signoff; \
 	fi
 	tclsh scripts/plots.tcl $(SIGNOFF_OUT) doc/plots

@@ -21,6 +21,7 @@ tran 1u 100u 0 1u
 meas tran vout_light_v find v(vout) at=100u
 let threshold = 0.99 * vout_light_v
 set threshold = "$&threshold"
+set light = "$&vout_light_v"
 
 * 5 ma from power-up, then the slow fall
 alterparam iload = 5m
@@ -29,6 +30,15 @@ tran 1u 5.12m 0 5u
 meas tran vin_drop find v(vin) when v(vout)=$threshold fall=1 from=120u
 let dropout_mv = 1000 * (vin_drop - $threshold)
 echo "dropout_mv = $&dropout_mv"
+
+* the pass device itself, 10 mv above the level where run clears
+meas tran vin_clear find v(vin) when v(xdut.xloop.run)=0.6 fall=1 from=120u
+let vin_above = vin_clear + 0.01
+set vin_above = "$&vin_above"
+meas tran vout_above find v(vout) when v(vin)=$vin_above fall=1 from=120u
+let pass_error_pct = 100 * ($light - vout_above) / $light
+echo "vin_clear_v = $&vin_clear"
+echo "pass_error_pct = $&pass_error_pct"
 set wr_singlescale
 set wr_vecnames
 wrdata dropout.dat v(vin) v(vout)

@@ -175,7 +175,7 @@ echo "pg_f = $&pg_f"
 vin vin 0 dc @vdd
 xvref vref 0 bench_vref
 xbias vin vref 0 ibias run ldo_bias
-xcore vin 0 ibias vref inn vout pg pg run ldo_core
+xcore vin 0 ibias vref inn vout vout pg pg run ldo_core
 vout vout 0 dc 1.2
 vpg pg 0 dc @vpg
 vinn inn 0 dc 1.0

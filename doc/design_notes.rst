@@ -1,7 +1,108 @@
 Design notes
 ============
 
-Each entry is a failure met while the regulator was built, with its cause and the fix taken. Revision 2, which gives the pass gate large-signal control, is described first. Figures of rejected options come from block testbenches run while the cells were sized (the loop with an ideal 0.5 uA bias, the reference with an NMOS diode load), which are not kept in the project. Figures of the design as it stands come from the sign-off run named in README.md (Results), or from ``signoff sim signoff/ldo.toml BENCH --corner CORNER`` where a testbench is named.
+Each entry is a failure met while the regulator was built, with its cause and the fix taken. Revision 3 is described first, then revision 2, which gives the pass gate large-signal control. Figures of rejected options come from block testbenches run while the cells were sized (the loop with an ideal 0.5 uA bias, the reference with an NMOS diode load), which are not kept in the project. Figures of the design as it stands come from the sign-off run named in README.md (Results), or from ``signoff sim signoff/ldo.toml BENCH --corner CORNER`` where a testbench is named.
+
+Revision 3
+----------
+
+Revision 3 changes the compensation and one port of the drawn core, and leaves the blocks, sequencing and current budget of revision 2 as they are.
+
+Cc loop
+   The top plate of Cc is the port cc of ldo_core and ldo_loop, and ldo ties it to VOUT. The loopgain testbench breaks the loop there as a third Middlebrook break, which opens the Cc branch alone while the main loop through the divider stays closed. It prints the largest return ratio of the Cc loop (cc_loop_gain) and the smallest phase margin over its unity-gain crossings (cc_pm_deg), read at the first point of the 40-a-decade sweep past each crossing, and the own row cc_loop_margin holds cc_pm_deg to 45 degrees. With the Cc branch open the main loop loses its compensation, so the return ratio rises at 20 dB a decade to a resonant peak (cc_loop_gain of 4.2 to 80 on the schematic with Cm of 24 pF) and is not a plateau. The hand bound (Cc/Cm) gm5 Rn of 0.5 describes the plateau of a simpler model and is replaced by the measured margin. The third break costs about a third of the loopgain testbench's time, so signoff/ldo_core.toml, whose row reads the main loop, leaves it out, and signoff/ldo.toml opens the Cc loop with the same extracted core.
+
+Cm
+   Cm is 24 pF instead of 20 pF, with the soft-start feedforward into drive at seven units, which keeps it at 1.2 Cm/Css. With Rn at 800 kOhm, the worst phase margin on the schematic rises from 50.4 to 56.1 degrees (ff, 125 C, 3.3 V), cc_pm_deg is at least 59.3 degrees (ss, -40 C, 3.3 V), undershoot stays at 181.7 mV (ss, 125 C, 1.5 V), and start-up settling at ss, -40 C, 1.5 V, 5 mA is 48.99 us against 50 us (``signoff sim`` of the loopgain, loadstep and startup testbenches with ``--schematic`` on a copy of the tree). The extracted figures of the circuit as it stands are in the sign-off run of README.md, Results.
+
+Start-up settling
+   With Cm at 24 pF and seven units of feedforward, the whole run with the extracted core missed startup_ends_settling: 51.29 us at ss, -40 C, 1.5 V, 5 mA against 50 us, while the worst phase margin there was 51.03 degrees. At 1.5 V and 5 mA the pass gate must fall about 1 V below VIN, and during the soft start the output rises only as fast as the pull-down on drive discharges Cm (dVOUT/dt = I/Cm), so the output lags the reference and then overshoots while n1 leaves the rail. The feedforward into drive was raised so that it also pays for the pass gate's fall (startup testbench at ss on the schematic, on a copy of the tree): eight units gave 47.84 us, nine 46.67 us and ten 45.48 us. With ten units the highest start-up overshoot was 1.225 V (ff, -40 C, 1.5 V), and the dip rows at ss held (dip testbench, 35.16 us settling at most). The feedforward flows only while Css charges, so the loop at rest is unchanged. Ten units are kept, and the extracted figure is 48.26 us (ss, -40 C, 1.5 V, 5 mA) (sign-off run of README.md, Results).
+
+   Four other changes were tried first, each on the schematic at tt, ss and ff on a copy of the tree:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Worst phase margin
+        - Cause of rejection
+      * - Rn of 500 kOhm
+        - 45.6 degrees (ff, 125 C)
+        - A smaller Rn moves the zero of the n1 shunt up, and at ff and 125 C the drive/pg crossing loses the phase that the zero gave. At ss, -40 C, 3.3 V it had given 66.5 degrees.
+      * - Rn of 650 kOhm
+        - 50.25 degrees
+        - Too little gain in margin for the lost undershoot.
+      * - Rz of 20 kOhm
+        - 50.0 degrees
+        - The Cc zero moves down, but the drive/pg crossing is set by Cm.
+      * - Cm of 25 pF, feedforward of seven units
+        - 56.6 degrees
+        - Start-up settling at ss, -40 C, 1.5 V, 5 mA grew to 51.09 us against 50 us, and undershoot to 181.6 mV.
+
+Time step at run's edge
+   With ten units of feedforward, two runs of the whole run with the extracted core stopped with a time step too small at vref, both at tt and 125 C at the instant the run latch switched (regulation testbench at 3.3 V, and startup testbench at 2.5 V and 5 mA, sample 7), 1.5 to 1.7 us after the supply ramp ended. Both decks stopped the same way when run again alone. The latch output run_n had no wire load, unlike every other node of the latch, and with 20 fF on it both decks ran to the end. Method trap or an abstol of 1e-13 also let the regulation deck end, and maxord=2 did not, so the simulator options are unchanged.
+
+Crossings
+   The crossings of process against passives were run again on revision 3, outside the sign-off, from a copy of the tree whose ss corner takes bcs passives and whose ff corner takes wcs passives, with ``signoff sim`` of the iq, vout, regulation, dropout, loopgain, loadstep and startup testbenches at both supply and temperature ends on the schematic. The vout testbench ran with the ten units of feedforward that the circuit has, the others with seven (Start-up settling), which changes only the start-up figures. Every row those testbenches hold was met, undershoot_stretch aside. The worst figures over both crossings: ground current 11.64 uA (ff with wcs passives, where the row does not apply), noload_ripple 0.297 mV, function 0.171%, settled_ripple 0.062 mV, dropout 117.9 mV with pass_error_pct at most 0.170% and run clearing at 1.30 to 1.31 V, phase margin 55.48 degrees (ss with bcs passives, 125 C, 3.3 V), cc_pm_deg 60.4 degrees, undershoot 177.3 mV, start-up settling 44.1 us with 1.238 V of overshoot, and output accuracy from 1.1749 to 1.2255 V at 3 sigma of 30 samples (ff with wcs passives and 3.3 V, at -40 and 125 C; 1.1771 to 1.2229 V at ss with bcs passives).
+
+Ready
+   The trim logic's reset (ready) will be made in ldo_bias from run and VOUT, so ldo_core has no port for it.
+
+Revision 3 attempts
+-------------------
+
+None of the following reached the output window of 1.08 to 1.32 V on load releases and supply edges, so no new cell is in the circuit and release_overshoot, release_dip, supply_edge_high and supply_edge_low stay open. Each attempt was run on the schematic at tt, ss and ff with ``signoff sim`` on a copy of the tree, and the netlists are not kept.
+
+Load release
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Worst peak, worst dip
+        - Cause
+      * - Spike detectors on VOUT, 1 pF each into nodes pre-biased at 20 nA, the rise path mirrored 20 times into drive and the fall path once into sense, each with a dead zone of twice the pre-bias
+        - 1.495 V (ss, 125 C, 1.5 V, 5 mA), 0.998 V (ss, -40 C, 3.3 V, 5 mA)
+        - A 20 nA diode is a 0.5 uS conductance, so the detector node follows the output for about 4 us before its device conducts the capacitor current.
+      * - Rise path of 2 pF, mirrored 80 times
+        - 1.508 V, 0.995 V
+        - The dead zone holds the lift mirror at zero gate drive, so its gate must swing a threshold at tens of nA first. Its 17.5 uA came 0.25 us after the output peak.
+      * - M5 of 16 um by 1 um, with a clamp on drive from a pass-device replica (two stacked PMOS diodes at 20 nA)
+        - 1.355 V, 0.712 V
+        - M5, the clamp and the boost form a relaxation oscillator of about 1 us period, and at 1.5 V and -40 C the two stacked thresholds exceed VIN and the clamp's level collapses to ground.
+      * - M5 of 8 um by 2 um, no clamp
+        - 1.392 V, 0.867 V
+        - M5 lifts pg past the light-load level, and the pass device is off for 0.3 to 0.5 us while 50 uA discharges the 100 pF.
+
+   A fall detector of 2 pF mirrored four times into sense left the undershoot at ss, 125 C, 1.5 V unchanged (181.5 against 181.8 mV).
+
+Supply edges
+   Supply-slope copies were built as a sensor of 1 pF from VIN into a node held by an NMOS diode (rise) and an NMOS common-gate device into a PMOS diode (fall), with copies of 8 units on n1 in both directions, a lift mirror of 18 into drive and 0.75 units into sense, each with a dead zone. A capacitor from VIN into a PMOS diode on VIN, as first planned for the fall, carries no current, because the diode node follows VIN.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt (edges testbench at ss)
+        - Highest, lowest
+        - Cause
+      * - Two capacitors, PMOS fall diode on VIN, about 8 nA pre-bias, fall node held at VIN while run is low
+        - 1.698 V, 0.478 V
+        - The fall sensor is blind, and the held node took about 150 us to recover at 4 nA into 1.3 pF.
+      * - Single sensor, n1 copies of 10 units, lift 25, sense 0.75
+        - 1.399 V, 0.799 V
+        - The n1 copies differed at rest (39 against 48 nA), and the lift overdrove pg on the rise.
+      * - Unit fingers, lift 18, sense 0.5
+        - 1.377 V, 0.870 V
+        - The fall pull-down is too weak at -40 C and 5 mA.
+      * - n1 copies of 8 units, sense 0.75, lift devices 1 um by 0.5 um
+        - 1.360 V, 0.961 V (tt 1.350 V, 0.984 V, ff 1.340 V, 1.001 V)
+        - Sense must charge about 0.4 pF to 0.6 V at 0.1 uA from rest, about 2 us, and the same pull-down is too strong at 125 C and 10 uA. Start-up settling at ss, -40 C, 1.5 V, 10 uA grew from 45 to 54 us.
+      * - As the last, with the sensor nodes held while run is low
+        - start-up overshoot 1.514 V, dip overshoot 1.689 V at ss
+        - Releasing the held sensor unbalances it, which fires sense and the n1 copy.
+
+   The last copy improved both edges by about half but failed start-up settling, a row met today, so it is not in the circuit.
+
+Supply rejection
+   A capacitor from VIN to the pass gate, to make the gate follow VIN, was tried at 10 pF and at 30 pF (psrr testbench at tt, both supply and temperature ends, on the schematic). The rejection at 100 kHz and 1 mA stayed below 0.5 dB (0.23 to 0.44 dB with 10 pF, 0.18 to 0.42 dB with 30 pF). Without the capacitor it is 0.16 to 0.35 dB at tt with the extracted core (sign-off run of README.md, Results). Cm ties the gate to the output, so above the loop's crossover the gate sits at (C VIN + Cm VOUT)/Ct, with Ct the sum of C, Cm and the gate-source capacitance, and the pass device acts as a conductance gm Cm/Ct + gds from VIN to VOUT. At 1 mA that conductance is far above the 63 uS of 100 pF at 100 kHz, and tripling Ct leaves it so. For 20 dB it would have to fall to about 6 uS, which needs Ct to exceed Cm by the ratio of gm to 6 uS, or a loop with gain at 100 kHz, which 14 uA of ground current does not pay for. psrr_stretch stays open.
 
 Revision 2
 ----------
@@ -15,7 +116,7 @@ Hold-off
    While run is low, XMOFF holds drive at VIN, and XMSENSE holds the boost's sense node at ground so that nothing fights the hold-off.
 
 Soft start
-   The pair sees the reference through XRSS (1 MOhm) into XCSS (4 pF), which run holds empty. Once run rises, the output follows the 4 us RC rise and the boost stays in its proportional range. The charging current of XCSS is mirrored into drive (1.2 Cm/Css) and into nd (1.2 Cc/Css), which are the currents that the rising output pushes through Cm and Cc, so the loop follows the soft start without slewing.
+   The pair sees the reference through XRSS (1 MOhm) into XCSS (4 pF), which run holds empty. Once run rises, the output follows the 4 us RC rise and the boost stays in its proportional range. The charging current of XCSS is mirrored into drive (1.2 Cm/Css, raised in revision 3, Start-up settling) and into nd (1.2 Cc/Css), which are the currents that the rising output pushes through Cm and Cc, so the loop follows the soft start without slewing.
 
 Stage 1
    The tail halves carry 2.5 uA each, so one half carries Cc times a 0.18 V/us supply slope (1.8 uA) at ss and -40 C. The tail devices are 2 um by 30 um units in moderate inversion, because Rs turns their mismatch into offset.
@@ -76,7 +177,7 @@ Load release
    After a 5 mA to 10 uA release, the Cc path drives n1 down to about 0.77 V, M5 lifts pg to within 50 mV of VIN and the pass device turns off. The output then falls at about 0.13 V/us, and XMB1 fires only when n1 reaches VIN, about 3 us late. Attempts, on the release testbench: a pull-up boost (1.476 V peak, 1.016 V dip), M5 doubled (1.450 and 0.998 V), Cm of 30 pF (1.497 and 0.980 V) and a comparator boost (limit cycle). Both rows stay open.
 
 Cc-loop bound
-   (Cc/Cm) gm5 Rn is 1.52 at ff and 125 C (gm5 3.81 uS at 0.50 uA, Cc/Cm 0.5, Rn 800 kOhm), against 0.5. Rn of 80 kOhm with Cn 14 pF failed phase margin and undershoot. Rn of 250 kOhm with Cn 4.5 pF met the bound (0.48) and phase margin (56.8 degrees), but undershoot rose to 217 mV and the start-up settled in 52.5 us at ss (59 us at the supply ends). Rn of 400 kOhm with Cn 2.8 pF (bound about 0.76) settled in 47 to 53 us at ss with 1.267 V of overshoot. A larger Cn slows the unwinding of n1 after the soft start. Rn stays at 800 kOhm and the bound is open, and no ringing is seen in settled_ripple or noload_ripple.
+   (Cc/Cm) gm5 Rn is 1.52 at ff and 125 C (gm5 3.81 uS at 0.50 uA, Cc/Cm 0.5, Rn 800 kOhm), against 0.5. Rn of 80 kOhm with Cn 14 pF failed phase margin and undershoot. Rn of 250 kOhm with Cn 4.5 pF met the bound (0.48) and phase margin (56.8 degrees), but undershoot rose to 217 mV and the start-up settled in 52.5 us at ss (59 us at the supply ends). Rn of 400 kOhm with Cn 2.8 pF (bound about 0.76) settled in 47 to 53 us at ss with 1.267 V of overshoot. A larger Cn slows the unwinding of n1 after the soft start. Rn stayed at 800 kOhm with the bound open, and no ringing was seen in settled_ripple or noload_ripple. Revision 3 replaces the bound by the measured margin of the Cc loop (Revision 3, Cc loop).
 
 Drawn core
 ----------
@@ -84,6 +185,8 @@ Drawn core
 The first layout script drew two devices that the schematic no longer has (a threshold mirror and a stage-2 sensor copy), which LVS found. The tail rows were then rearranged so that both halves share one centroid, about 10 um apart before.
 
 On the extracted core the phase margin at the drive/pg break falls from 50.4 to 46.0 degrees at ss, -40 C, 3.3 V and 10 uA (core_phase_margin). n1 is the sensitive node. Its 77 fF of wiring to nets other than nd costs about 3 degrees, while its 62 fF of coupling to nd helps (removing it gives 43.2 degrees). Cn placed under the mirror to shorten the n1 track gave 45.4 degrees, because it also cut that coupling, and moving the n1 track away from drive gained only 0.5 degrees. The figures come from one-off edits of the extracted netlist at that corner.
+
+Revision 3 redrew the core with the cc pin, Cm of 24 pF in 120 units and the n1 track away from drive. With it the worst phase margin at the drive/pg break is 50.43 degrees at ss, -40 C, 3.3 V, 10 uA, and cc_pm_deg is at least 53.68 degrees at the same corner (sign-off run of README.md, Results), where the schematic gave 56.1 and 59.3 degrees at their worst corners (Revision 3, Cm). The run before the feedforward was raised to ten units gave 51.03 degrees at the drive/pg break.
 
 The loopgain testbench takes its operating point from a transient (optran). With the n1 track away from drive, one run (tt, 1.5 V, -40 C, 300 uA) ended with a time step too small at ibias, although a plain transient of the same netlist settles at 1.2002 V. Small changes of the wiring can therefore turn a loopgain run into an error, which the sign-off reports as a failed run.
 

@@ -202,3 +202,93 @@ The description of revision 2 in the design notes was read against the specifica
      - costs margin
      - run is set at 1.45 V and cleared at 1.3 V.
      - one-off startup testbench runs with VIN rising to 2.5 V in 1 ms and falling to 1.0 V in 1 ms through 20 Ohm at 5 mA, at ss and -40 C and at ff and 125 C. One rising edge of run at every corner and temperature end (up to six without hysteresis, up to three with 100 mV).
+
+Third round
+-----------
+
+The landed revision 2 was measured with ldo_core extracted (L1 to L8), and the plan of revision 3 was read once more by hand (R3-5 is the finding of that reading on the large-signal control; the others concern the output trim, which is not built yet). Figures are those of the sign-off run in README.md (Results) unless a testbench run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - L1
+     - Supply rising from 1.5 to 3.3 V in 10 us at 10 uA: the mirror copies Cc times the slope into n1, and M5 only keeps up with the current of Cm.
+     - blocks supply_edge_high
+     - Supply-slope copies on n1 and a lift into drive were built and failed (design notes, Revision 3 attempts). None is in the circuit.
+     - edges testbench at 10 uA, 1 mA and 5 mA, every corner and both temperature ends. supply_edge_high open, 1.987 V (ss, -40 C, 10 uA).
+   * - L2
+     - Supply falling from 3.3 to 1.5 V in 10 us: pg needs about 4.5 uA of pull-down against the 0.33 uA of M6.
+     - blocks supply_edge_low
+     - A fall copy through sense and into n1 was built and failed (design notes, Revision 3 attempts). None is in the circuit.
+     - edges testbench, as above. supply_edge_low open, 0.340 V (ss, -40 C, 10 uA).
+   * - L3
+     - A release from 5 mA to 10 uA in 1 us overshoots because pg needs about twice what M5 gives, then dips because M5 drives pg past its light-load level.
+     - blocks release_overshoot and release_dip
+     - Spike detectors into drive and sense, a clamp on M5 from a pass replica and a stronger M5 were built and failed (design notes, Revision 3 attempts). None is in the circuit.
+     - release testbench from 3 mA and 5 mA to 50 uA and 10 uA, every corner and both ends. release_overshoot open, 1.498 V (ss, 125 C, 1.5 V, 5 mA). release_dip open, 0.994 V (ss, -40 C, 3.3 V, 5 mA).
+   * - L4
+     - The boost fires only once n1 is within 60 to 75 mV of VIN, after the undershoot minimum.
+     - costs margin on undershoot_stretch
+     - A fall detector into sense from the start of the step was built and left the undershoot unchanged (181.5 against 181.8 mV on the schematic).
+     - loadstep testbench prints the boost's peak current (boost_peak_ua). undershoot_stretch open, 200.4 mV (ss, 125 C, 1.5 V).
+   * - L5
+     - The Cc loop's gain was a hand figure, and the worst phase margin with the extracted core was 46.05 degrees.
+     - costs margin
+     - Cc has its own port, and the loopgain testbench breaks it as a third break. Cm is 24 pF (design notes, Cm).
+     - loopgain testbench prints pm_deg at both breaks and cc_pm_deg of the Cc loop at every corner, both supply and temperature ends and five loads from 10 uA to 5 mA. pm_deg at least 80.4 degrees at the vfb/inn break (ff, 125 C, 1.5 V, 5 mA) and 50.43 degrees at the drive/pg break (ss, -40 C, 3.3 V, 10 uA) and cc_pm_deg at least 53.68 degrees (ss, -40 C, 3.3 V), two crossings in every run and cc_gm_db at least 8.46 dB (row cc_loop_margin).
+   * - L6
+     - The dropout row reads the supply comparator's clearing level, so a weaker pass device would not move it.
+     - can hide a fault
+     - A second figure reads the pass device.
+     - dropout testbench prints pass_error_pct, the output at 5 mA with VIN just above the clearing level against its value at 10 uA, and the clearing level (vin_clear_v). pass_error_pct from -0.060 to 0.160% (largest at ff, 125 C), run clearing at 1.301 to 1.310 V, dropout 113.5 to 118.9 mV.
+   * - L7
+     - Supply rejection falls 20 dB a decade to about 0.3 dB at 100 kHz, and a gate that tracked VIN would still leave about 5 dB from the pass device's output conductance against 100 pF.
+     - stretch row, likely out of reach within 14 uA
+     - A capacitor from VIN to the pass gate was built at 10 pF and at 30 pF and left the rejection at 100 kHz below 0.5 dB (design notes, Supply rejection). None is in the circuit. The loop has no gain left at 100 kHz, and a longer pass device would quadruple the gate area on Cm (R2-5).
+     - psrr testbench. psrr_stretch open, 0.127 dB (ss, 125 C, 1.5 V).
+   * - L8
+     - On a fresh clone ``make sim BENCH=loadstep CORNER=ss`` stopped for want of the layout, ran the mismatch samples and let bad corner names through.
+     - blocks the first command of README.md
+     - sim builds the layout, runs no samples unless SAMPLES asks, and checks names exactly.
+     - tests/make.test, and the first command of README.md on a fresh clone (.ci/run on a clean clone).
+   * - R3-5
+     - A detector ending on pg would sit outside the drive/pg break and inside the vfb break, so the two margins would describe different loops.
+     - can hide a fault
+     - No detector is in the circuit. Every attempt ended on drive or sense.
+     - loopgain testbench at both breaks. No detector loop exists to open, so no detector run is made.
+
+Revision 3 review
+-----------------
+
+The description of revision 3 in the design notes (the Cc port and its break) was read against the specification alone, hunting faults at limits, errors and mode changes. Its three findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - V1
+     - A margin read at one crossing can miss a second crossing, and a loop with no crossing gives no margin at all.
+     - can hide a fault
+     - The Cc loop's margin is the smallest over all its unity-gain crossings, the number of crossings is printed (cc_crossings), a loop with no crossing prints its gain margin (cc_gm_db), and the break runs at every corner and load.
+     - loopgain testbench. cc_crossings, cc_pm_deg and cc_gm_db printed at every corner, both ends and three loads.
+   * - V2
+     - A margin judged on the schematic core alone would not hold once the core is drawn, as the main loop lost 4.3 degrees.
+     - costs margin
+     - cc_loop_margin is a row of signoff/ldo.toml, so it is judged with the extracted core.
+     - cc_loop_margin met, cc_pm_deg at least 53.68 degrees (ss, -40 C, 3.3 V), two crossings in every run and cc_gm_db at least 8.46 dB.
+   * - V3
+     - The trim logic's reset (ready), if made from VOUT, would reset the trim on a legal undershoot of 300 mV.
+     - can block a row of the trim
+     - ready must be latched once the output is up, or fall only below about 0.85 V with hysteresis.
+     - Open. It belongs to the trim logic, which is not built yet, and is listed in signoff/pending.

@@ -26,8 +26,7 @@ proc vwire {layer x y1 y2 {width 0.3}} {
     rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
 }
 
-# A lone via pad of 0.3 um is under the 0.144 um2 of Mn.d, so pads that no
-# wire continues on their middle layer are 0.4 um.
+# a 0.3 um via pad that no wire continues is under the 0.144 um2 of Mn.d, so such pads are 0.4 um
 proc via {layers x y {size 0.3}} {
     set half [expr {$size / 2.0}]
     foreach layer $layers {
@@ -41,12 +40,9 @@ proc place {cell x y} {
 }
 
 # trunk tracks
-#
-# Every net has one metal4 track in the channel between the transistors
-# above and the passives below, reached by metal3 drops.
 
 set drops_drawn {}
-set nets {vss vin ibias tailp tailn nd n1 drive sense inpf inp inn css run run_n cz cn vout pg}
+set nets {vss vin ibias tailp tailn nd drive sense inpf inp inn css n1 run run_n cz cn vout cc pg}
 foreach net $nets {
     set track($net) [expr {0.5 + 1.0 * [lsearch $nets $net]}]
 }
@@ -68,10 +64,6 @@ proc drop {net x y} {
 }
 
 # transistor rows
-#
-# A unit is {model w l fingers drain gate source}. Its source and drain
-# strips run down in metal1 to metal2 lines under the row, and its gate bar
-# rises to metal2 lines over it. Each line runs right to its net's drop.
 
 proc mos {model w l fingers} {
     return [magic::gencell_makecell sg13g2::$model w $w l $l nf $fingers guard 0 \
@@ -163,9 +155,6 @@ proc ntap {x1 x2 y} {
 }
 
 # drops
-#
-# Each line of a group runs right to its net's column, which drops to the
-# trunk. Ties reach their column in metal1.
 
 proc drops {x} {
     global lines
@@ -192,11 +181,9 @@ proc drops {x} {
     return [expr {$x + 1.0 + 0.8 * [llength $group]}]
 }
 
-# resistors
-#
-# Strips in series, joined at alternate ends in metal1, with a dummy strip
-# on each side whose ends go to vss. Bar contacts are off (CntB.h1).
+# resistor strips
 
+# bar contacts would break CntB.h1
 proc resistor {model w l strips x y first last} {
     set cell [magic::gencell_makecell sg13g2::$model w $w l $l nx [expr {$strips + 2}] \
         guard 0 bar 0 vias 0 doports 0]
@@ -228,11 +215,7 @@ proc resistor {model w l strips x y first last} {
     return [expr {$x + $width + 3.0}]
 }
 
-# capacitors
-#
-# MIM arrays of one 11.52 um unit (0.2 pF), tops level under the trunk.
-# Bottom plates are joined in metal5 along the top of the array, top plates
-# in TopMetal1 above that, through the generator's tabs.
+# mim arrays
 
 set cap_unit 11.52
 
@@ -260,11 +243,7 @@ set lines {}
 set top_band 22.0
 set bottom_band -70.0
 
-# tails
-#
-# The tail halves share their 2u/30u unit with the bias diode and the
-# stage-2 sink, so all are interleaved in one array, the two halves about
-# one centre.
+# tails, bias and sink
 
 set tail_units {
     A {sg13_hv_nmos 2 30 1 tailp ibias vss}
@@ -317,7 +296,7 @@ set start_units {
     A {sg13_hv_nmos 1 2 1 inpf run_n vss}
     B {sg13_hv_nmos 1 1 1 css run_n vss}
     C {sg13_hv_nmos 2 2 1 css css vss}
-    D {sg13_hv_nmos 2 2 6 drive css vss}
+    D {sg13_hv_nmos 2 2 10 drive css vss}
     E {sg13_hv_nmos 2 2 3 nd css vss}
 }
 lassign [rows $left $y $start_units {{A B C D E}}] right y
@@ -326,9 +305,6 @@ ptap $left [expr {$widest - 0.8}] $top_band
 set x [drops $widest]
 
 # mirror and stage 2
-#
-# xm3, xm4, xm5 and the boost sensor xmb1 share the 4u/4u unit. The run
-# inverter and the hold-off device sit past the dummies, in the same well.
 
 set mirror_units {
     A {sg13_hv_pmos 4 4 1 nd nd vin}
@@ -363,8 +339,8 @@ set x [expr {$x + 3.0}]
 set cap_top -12.0
 set x [capacitor 1 7 $x $cap_top n1 cn]
 set x [capacitor 2 10 $x $cap_top inpf css]
-set x [capacitor 5 10 $x $cap_top vout cz]
-set x [capacitor 10 10 $x $cap_top pg vout]
+set x [capacitor 5 10 $x $cap_top cc cz]
+set x [capacitor 12 10 $x $cap_top pg vout]
 
 # wiring
 
@@ -375,7 +351,7 @@ foreach net $nets {
 
 # labels
 
-foreach port {vin vss ibias inp inn vout drive pg run} {
+foreach port {vin vss ibias inp inn vout cc drive pg run} {
     box values [um $from($port)] [um $track($port)] [um $from($port)] [um $track($port)]
     label $port c metal4
 }

@@ -30,6 +30,9 @@ set stamp [run::finished $report_file]
 
 # figures that no row judges, read from the logs of the same run
 set extras {
+    iq iq_ua "ground current at no load, uA"
+    dropout vin_clear_v "supply at which run clears on the slow fall at 5 mA, V"
+    dropout pass_error_pct "output error at 5 mA with the supply 10 mV above the clearing level, against light load, %"
     vout tail_vds_v "lowest drain voltage of the inp tail half, V"
     vout tail2_vds_v "lowest drain voltage of the inn tail half, V"
     vout boost_sensor_vsg_mv "boost sensor gate-source voltage at rest, mV"

@@ -2,6 +2,6 @@
 
 .subckt ldo vin vref vout vss
 
-XLOOP vin vref vout vss fb fb gate gate ldo_loop
+XLOOP vin vref vout vss fb fb vout gate gate ldo_loop
 
 .ends ldo

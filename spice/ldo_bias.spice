@@ -68,5 +68,6 @@ XWNBIAS nbias vss cparasitic c=10f
 XWPBIAS pbias vss cparasitic c=10f
 XWHOLD hold_n vss cparasitic c=10f
 XWRUN run vss cparasitic c=50f $ runs to ldo_core
+XWRUNN run_n vss cparasitic c=20f $ latch output to xmhy and the run inverter
 XWVREF vref vss cparasitic c=100f $ vref runs about 400 um past the level comparator to ldo_core
 .ends ldo_bias

@@ -2,11 +2,11 @@
 .include ldo_boost.spice
 .include ldo_comp.spice
 
-.subckt ldo_core vin vss ibias inp inn vout drive pg run
+.subckt ldo_core vin vss ibias inp inn vout cc drive pg run
 
 XEA vin vss ibias inpf inn nd n1 drive tailp tailn ldo_ea
 XBOOST vin vss nd n1 drive tailp sense ldo_boost
-XCOMP vout nd n1 pg vss ldo_comp
+XCOMP vout cc nd n1 pg vss ldo_comp
 
 * run inverted
 XMRP run_n run vin vin sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -30,7 +30,7 @@ XMSSC css run_n vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * pushes through cm and cc, so the loop follows the soft start without slewing.
 * vout rises 1.2 times as fast as inpf, so the ratios are 1.2 cm/css and 1.2 cc/css.
 XMFD css css vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMFP drive css vss vss sg13_hv_nmos w=12u l=2u ng=6 as=2.04p ad=2.04p ps=14.04u pd=14.04u $ six units, 1.2 cm/css
+XMFP drive css vss vss sg13_hv_nmos w=20u l=2u ng=10 as=3.4p ad=3.4p ps=23.4u pd=23.4u $ ten units, 1.2 cm/css and the pass gate's fall at 1.5 v and 5 ma
 XMFN nd css vss vss sg13_hv_nmos w=6u l=2u ng=3 as=1.02p ad=1.02p ps=7.02u pd=7.02u $ three units, 1.2 cc/css
 
 .ends ldo_core

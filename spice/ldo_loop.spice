@@ -3,10 +3,10 @@
 .include ldo_pass.spice
 .include ldo_div.spice
 
-.subckt ldo_loop vin vref vout vss vfb inn drive pg
+.subckt ldo_loop vin vref vout vss vfb inn cc drive pg
 
 XBIAS vin vref vss ibias run ldo_bias
-XCORE vin vss ibias vref inn vout drive pg run ldo_core
+XCORE vin vss ibias vref inn vout cc drive pg run ldo_core
 XPASS vin pg vout ldo_pass
 XDIV vout vfb vss ldo_div
 

@@ -105,7 +105,7 @@ foreach goals {{drc} {lvs} {pex} {drc lvs} {drc lvs pex} {pex lvs drc}} {
 test plots-notice "plots says that it runs make signoff first" -body {
     lassign [make -n plots SIGNOFF_OUT=build/nosuch] status output
     set lines [split $output \n]
-    set notice [lsearch -regexp $lines {^no whole run in build/nosuch; running make signoff first, about 25 minutes}]
+    set notice [lsearch -regexp $lines {^no whole run in build/nosuch; running make signoff first, about 40 minutes}]
     set run [lsearch -glob $lines "*signoff run *"]
     list $status [expr {$notice >= 0 && $notice < $run}]
 } -result {0 1}

@@ -26,75 +26,84 @@ Every cell is a hand-written SPICE subcircuit in spice/.
 
 | Cell | Ports | Contents |
 |---|---|---|
-| ldo | vin vref vout vss | the regulator, ldo_loop with vfb on inn and drive on pg |
-| ldo_loop | vin vref vout vss vfb inn drive pg | all blocks, with the loop open between vfb and inn and between drive and pg |
+| ldo | vin vref vout vss | the regulator, ldo_loop with vfb on inn, drive on pg and cc on vout |
+| ldo_loop | vin vref vout vss vfb inn cc drive pg | all blocks, with the loop open between vfb and inn, between drive and pg, and between the Cc plate and vout |
 | ldo_bias | vin vref vss ibias run | beta-multiplier reference on rppd, its start-up device, the slope detector, the supply-level comparator and the run latch |
-| ldo_core | vin vss ibias inp inn vout drive pg run | ldo_ea, ldo_boost, ldo_comp, the pass-gate hold-off and the soft start (the drawn core) |
+| ldo_core | vin vss ibias inp inn vout cc drive pg run | ldo_ea, ldo_boost, ldo_comp, the pass-gate hold-off and the soft start (the drawn core) |
 | ldo_pass | vin pg vout | PMOS pass device with estimated wire loads |
 | ldo_div | vout vfb vss | rhigh divider, vfb = 5/6 vout |
 
-drive holds the drains of stage 2, the boost, the hold-off and the soft-start feedforward. pg holds Cm and the pass gate. VREF must be present before the regulator is loaded, because with VREF at 0 V run is set and the output rests at up to 0.58 V at 10 uA.
+drive holds the drains of stage 2, the boost, the hold-off and the soft-start feedforward. pg holds Cm and the pass gate. cc is the plate of Cc that faces the output. VREF must be present before the regulator is loaded, because with VREF at 0 V run is set and the output rests at up to 0.58 V at 10 uA.
 
 ## Results
 
 <!-- results: written by scripts/results.tcl -->
-From `signoff run signoff/ldo.toml` on commit 562a966, finished 2026-12-24 16:18 UTC, verdict OPEN, 1170 s wall time on 8 cores. ldo_core is extracted from its layout in every row, and ldo_bias, ldo_pass and ldo_div are schematics with estimated wire loads, which is why signoff's status reads "on the schematic".
+From `signoff run signoff/ldo.toml` on commit 21df09f with uncommitted changes, finished 2026-12-25 00:56 UTC, verdict OPEN, 1683 s wall time on 8 cores. ldo_core is extracted from its layout in every row, and ldo_bias, ldo_pass and ldo_div are schematics with estimated wire loads, which is why signoff's status reads "on the schematic". The benches that cost the most CPU time were loopgain (58.5 min), vout (50.2 min), dip (41.0 min), loadstep (22.1 min) and release (11.5 min), each the sum of its single-threaded simulation runs.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| ground current at no load, from a transient after power-up | at most 14 | 10.057 | uA | tt | 10.057 | 10.057 | met on the schematic |
-| output at 1 mA, mean and 3 sigma of mismatch, before trim | at least 1.164, at most 1.236 | 1.1778 | V | ss temp=-40 vdd=3.3, 3sigma of 30 samples | 1.1778 | 1.2206 | met on the schematic |
-| VIN - VOUT at 5 mA where VOUT has fallen 1% below its light-load value | at most 300 | 119.16 | mV | ff temp=125 | 113.57 | 119.16 | met on the schematic |
-| worst loop phase margin over loads of 10 uA to 5 mA with 100 pF | at least 45 | 46.053 | deg | ss temp=-40 vdd=3.3 | 46.053 | 90.115 | met on the schematic |
-| output undershoot for a 50 uA to 3 mA load step with 1 us edges | at most 300 | 204.71 | mV | ss temp=125 vdd=1.5 | 134.69 | 204.71 | met on the schematic |
-| stretch goal for the same load step | at most 150 | 204.71 | mV | ss temp=125 vdd=1.5 | 134.69 | 204.71 | missed on the schematic (stretch) |
-| output change over VIN of 1.5 to 3.3 V at 1 mA, largest minus smallest, per volt | at most 5 | 0.37833 | mV/V | ff temp=125 | 0.048889 | 0.37833 | met on the schematic |
-| highest output during and after a 10 us supply ramp from 0 to 2.5 V | at most 1.32 | 1.2291 | V | ff iload=5m temp=-40 vdd=2.5 | 1.2003 | 1.2291 | met on the schematic |
-| time from the start of the supply ramp until the output stays within 1% of its final value | at most 50 | 41.12 | us | ss iload=5m temp=-40 vdd=2.5 | 20.269 | 41.12 | met on the schematic |
-| supply rejection at 100 kHz and 1 mA, stretch goal | at least 20 | 0.27216 | dB | ss temp=125 vdd=1.5 | 0.27216 | 0.70118 | missed on the schematic (stretch) |
-| largest output error from 1.2 V at 10 uA, 1 mA and 5 mA after power-up, typical corner | at most 3 | 0.061333 | % | tt | 0.061333 | 0.061333 | met on the schematic |
-| largest output error from 1.2 V at 10 uA, 1 mA and 5 mA after power-up, every corner | at most 3 | 0.17683 | % | ff temp=125 vdd=3.3 | 0.021 | 0.17683 | met on the schematic |
+| ground current at no load, from a transient after power-up | at most 14 | 10.061 | uA | tt | 10.061 | 10.061 | met on the schematic |
+| output at 1 mA, mean and 3 sigma of mismatch, before trim | at least 1.164, at most 1.236 | 1.2254 | V | tt temp=125 vdd=3.3, 3sigma of 30 samples | 1.1772 | 1.2254 | met on the schematic |
+| VIN - VOUT at 5 mA where VOUT has fallen 1% below its light-load value | at most 300 | 118.86 | mV | ff temp=125 | 113.54 | 118.86 | met on the schematic |
+| worst loop phase margin over loads of 10 uA to 5 mA with 100 pF | at least 45 | 50.431 | deg | ss temp=-40 vdd=3.3 | 50.431 | 91.745 | met on the schematic |
+| output undershoot for a 50 uA to 3 mA load step with 1 us edges | at most 300 | 200.38 | mV | ss temp=125 vdd=1.5 | 129.71 | 200.38 | met on the schematic |
+| stretch goal for the same load step | at most 150 | 200.38 | mV | ss temp=125 vdd=1.5 | 129.71 | 200.38 | missed on the schematic (stretch) |
+| output change over VIN of 1.5 to 3.3 V at 1 mA, largest minus smallest, per volt | at most 5 | 0.37889 | mV/V | ff temp=125 | 0.047778 | 0.37889 | met on the schematic |
+| highest output during and after a 10 us supply ramp from 0 to 2.5 V | at most 1.32 | 1.2233 | V | ff iload=5m temp=-40 vdd=2.5 | 1.2 | 1.2233 | met on the schematic |
+| time from the start of the supply ramp until the output stays within 1% of its final value | at most 50 | 39.959 | us | ss iload=5m temp=-40 vdd=2.5 | 21.698 | 39.959 | met on the schematic |
+| supply rejection at 100 kHz and 1 mA, stretch goal | at least 20 | 0.12665 | dB | ss temp=125 vdd=1.5 | 0.12665 | 0.50372 | missed on the schematic (stretch) |
+| largest output error from 1.2 V at 10 uA, 1 mA and 5 mA after power-up, typical corner | at most 3 | 0.064 | % | tt | 0.064 | 0.064 | met on the schematic |
+| largest output error from 1.2 V at 10 uA, 1 mA and 5 mA after power-up, every corner | at most 3 | 0.18142 | % | ff temp=125 vdd=3.3 | 0.021833 | 0.18142 | met on the schematic |
 | reference output current at the end of the start-up run | at least 0.1 | 0.3641 | uA | ss iload=10u temp=-40 vdd=2.5 | 0.3641 | 0.71531 | met on the schematic |
 | current left in the reference's start-up device at the end of the start-up run | at most 10 | 0.011216 | nA | ff iload=10u temp=125 vdd=2.5 | 8.7976e-10 | 0.011216 | met on the schematic |
-| model undershoot against the transistor undershoot for the same load step and corner | at most 20 | 14.47 | % | ff | 14.02 | 14.47 | met on the schematic |
-| peak-to-peak output over the last 5 us of each load (10 uA, 50 uA, 300 uA, 1 mA, 3 mA, 5 mA), so that an inner loop hidden behind the loop-gain break shows as ringing | at most 2 | 0.063221 | mV | ff vdd=3.3 | 0.00042314 | 0.063221 | met on the schematic |
-| highest output during and after a 10 us supply ramp from 0 V to 1.5 V or 3.3 V | at most 1.32 | 1.2311 | V | ff iload=5m temp=-40 vdd=1.5 | 1.2001 | 1.2311 | met on the schematic |
-| time from the start of a supply ramp to 1.5 V or 3.3 V until the output stays within 1% of its final value | at most 50 | 48.459 | us | ss iload=5m temp=-40 vdd=1.5 | 21.633 | 48.459 | met on the schematic |
-| peak-to-peak output from 150 us to 200 us after power-up at no load, where a limit cycle would show | at most 1 | 0.31497 | mV | tt temp=125 vdd=3.3 | 0.036722 | 0.31497 | met on the schematic |
-| highest output from the start of a 1 us supply fall to 0 V, 1.0 V or 1.25 V, held 10 us or 100 us, through the 10 us ramp back and after | at most 1.32 | 1.2309 | V | ff depth=0 iload=5m length=100u temp=-40 vdd=1.5 | 1.2002 | 1.2309 | met on the schematic |
-| time from the supply being back at its level after the dip until the output stays within 1% of its final value | at most 50 | 37.691 | us | ss depth=0 iload=5m length=100u temp=-40 vdd=1.5 | 9.6797 | 37.691 | met on the schematic |
+| model undershoot against the transistor undershoot for the same load step and corner | at most 20 | 13.26 | % | ff | 12.11 | 13.26 | met on the schematic |
+| failures counted by the self-checking testbench of the trim logic around the model | at most 0 |  |  |  |  |  | not measured |
+| outputs of the trim logic that are unknown (x or z) after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack of the routed trim logic over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack of the routed trim logic over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| violations left in the trim logic after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| peak-to-peak output over the last 5 us of each load (10 uA, 50 uA, 300 uA, 1 mA, 3 mA, 5 mA), so that an inner loop hidden behind the loop-gain break shows as ringing | at most 2 | 0.064585 | mV | ff vdd=3.3 | 0.00029963 | 0.064585 | met on the schematic |
+| phase margin of the cc loop at its last unity-gain crossing, opened at the cc plate with the main loop closed, 10 uA to 5 mA | at least 45 | 53.676 | deg | ss temp=-40 vdd=3.3 | 53.676 | 107.51 | met on the schematic |
+| highest output during and after a 10 us supply ramp from 0 V to 1.5 V or 3.3 V | at most 1.32 | 1.2279 | V | ff iload=5m temp=-40 vdd=1.5 | 1.2002 | 1.2279 | met on the schematic |
+| time from the start of a supply ramp to 1.5 V or 3.3 V until the output stays within 1% of its final value | at most 50 | 48.258 | us | ss iload=5m temp=-40 vdd=1.5 | 22.241 | 48.258 | met on the schematic |
+| peak-to-peak output from 150 us to 200 us after power-up at no load, where a limit cycle would show | at most 1 | 0.32572 | mV | tt temp=125 vdd=3.3 | 0.032155 | 0.32572 | met on the schematic |
+| highest output from the start of a 1 us supply fall to 0 V, 1.0 V or 1.25 V, held 10 us or 100 us, through the 10 us ramp back and after | at most 1.32 | 1.2274 | V | ff depth=0 iload=5m length=100u temp=-40 vdd=1.5 | 1.2 | 1.2274 | met on the schematic |
+| time from the supply being back at its level after the dip until the output stays within 1% of its final value | at most 50 | 37.318 | us | ss depth=0 iload=5m length=100u temp=-40 vdd=1.5 | 9.9566 | 37.318 | met on the schematic |
 | current left in the reference's start-up device at the end of the dip run | at most 10 | 0.01125 | nA | ff depth=0 iload=10u length=10u temp=125 vdd=3.3 | 8.7553e-10 | 0.01125 | met on the schematic |
 | reference output current at the end of the dip run | at least 0.1 | 0.35167 | uA | ss depth=0 iload=10u length=10u temp=-40 vdd=1.5 | 0.35167 | 0.72724 | met on the schematic |
-| highest output after a load release with a 1 us edge, from 3 mA to 50 uA and from 5 mA to 10 uA | at most 1.32 | 1.4971 | V | ss iheavy=5m temp=125 vdd=1.5 | 1.2942 | 1.4971 | missed on the schematic |
-| lowest output after the peak that follows the same load release | at least 1.164 | 0.99802 | V | ss iheavy=5m temp=-40 vdd=3.3 | 0.99802 | 1.201 | missed on the schematic |
-| highest output from a 10 us supply rise from 1.5 V to 3.3 V on, through the 10 us fall back to 1.5 V and after | at most 1.32 | 1.9786 | V | ss iload=10u temp=125 | 1.7581 | 1.9786 | missed on the schematic |
-| lowest output over the same supply edges | at least 1.08 | 0.39364 | V | ss iload=10u temp=-40 | 0.39364 | 0.75867 | missed on the schematic |
-| output undershoot for the 50 uA to 3 mA load step in each of 10 mismatch samples | at most 300 | 200.76 | mV | tt temp=125 vdd=1.5 sample 5 | 135.63 | 200.76 | met on the schematic |
-| highest output during and after a 10 us supply ramp to 2.5 V in each of 10 mismatch samples | at most 1.32 | 1.2347 | V | tt iload=5m temp=-40 vdd=2.5 sample 4 | 1.19 | 1.2347 | met on the schematic |
-| start-up settling time to within 1% in each of 10 mismatch samples | at most 50 | 40.47 | us | tt iload=5m temp=125 vdd=2.5 sample 4 | 22.633 | 40.47 | met on the schematic |
+| highest output after a load release with a 1 us edge, from 3 mA to 50 uA and from 5 mA to 10 uA | at most 1.32 | 1.4975 | V | ss iheavy=5m temp=125 vdd=1.5 | 1.294 | 1.4975 | missed on the schematic |
+| lowest output after the peak that follows the same load release | at least 1.164 | 0.99424 | V | ss iheavy=5m temp=-40 vdd=3.3 | 0.99424 | 1.201 | missed on the schematic |
+| highest output from a 10 us supply rise from 1.5 V to 3.3 V on, through the 10 us fall back to 1.5 V and after | at most 1.32 | 1.9869 | V | ss iload=10u temp=-40 | 1.7622 | 1.9869 | missed on the schematic |
+| lowest output over the same supply edges | at least 1.08 | 0.34032 | V | ss iload=10u temp=-40 | 0.34032 | 0.74877 | missed on the schematic |
+| output undershoot for the 50 uA to 3 mA load step in each of 10 mismatch samples | at most 300 | 196.36 | mV | tt temp=125 vdd=1.5 sample 10 | 131.91 | 196.36 | met on the schematic |
+| highest output during and after a 10 us supply ramp to 2.5 V in each of 10 mismatch samples | at most 1.32 | 1.2384 | V | tt iload=5m temp=-40 vdd=2.5 sample 3 | 1.1909 | 1.2384 | met on the schematic |
+| start-up settling time to within 1% in each of 10 mismatch samples | at most 50 | 41.141 | us | tt iload=5m temp=125 vdd=2.5 sample 3 | 22.258 | 41.141 | met on the schematic |
 
 Other figures of the same run, which no row judges:
 
 | Figure | Testbench | Least | Where | Greatest | Where |
 |---|---|---|---|---|---|
-| lowest drain voltage of the inp tail half, V | vout | 0.2467 | ss_temp_-40_vdd_1.5_sample_27 | 0.4337 | ff_temp_125_vdd_3.3_sample_28 |
-| lowest drain voltage of the inn tail half, V | vout | 0.2433 | ss_temp_-40_vdd_1.5_sample_23 | 0.4473 | ff_temp_125_vdd_3.3_sample_24 |
-| boost sensor gate-source voltage at rest, mV | vout | -47.53 | ss_temp_125_vdd_3.3_sample_8 | -19.58 | tt_temp_-40_vdd_1.5_sample_18 |
-| boost peak pull-down current, uA | loadstep | 9.644 | tt_temp_-40_vdd_1.5_sample_5 | 52.73 | tt_temp_125_vdd_3.3_sample_9 |
-| boost peak pull-down current on the regulation steps, uA | regulation | 0.0005349 | ff_temp_-40_vdd_1.5 | 8.706 | ss_temp_125_vdd_3.3 |
-| overshoot on the 3 mA to 50 uA step, mV | loadstep | 94.84 | tt_temp_-40_vdd_3.3_sample_8 | 253.6 | ss_temp_125_vdd_1.5 |
-| loop unity-gain frequency, Hz | loopgain | 2.597e+04 | ss_temp_125_vdd_1.5 | 3.91e+05 | tt_temp_-40_vdd_3.3 |
-| loop gain margin, dB | loopgain | 8.311 | ss_temp_-40_vdd_1.5 | 56.42 | ss_temp_125_vdd_1.5 |
-| DC loop gain, dB | loopgain | 88.57 | ss_temp_125_vdd_1.5 | 128.1 | ff_temp_-40_vdd_3.3 |
-| supply rejection at 1 kHz, dB | psrr | 29.67 | ss_temp_125_vdd_1.5 | 33.53 | ff_temp_-40_vdd_3.3 |
-| largest VIN minus pg before the reference is up, V | startup | 0.2619 | ff_iload_10u_temp_125_vdd_1.5 | 0.7223 | ss_iload_5m_temp_-40_vdd_3.3 |
-| lowest output during start-up, V | startup | -0.007898 | ff_iload_5m_temp_125_vdd_3.3 | 0 | tt_iload_10u_temp_125_vdd_2.5_sample_5 |
+| ground current at no load, uA | iq | 6.984 | ss_temp_-40_vdd_1.5 | 15.82 | ff_temp_125_vdd_3.3 |
+| supply at which run clears on the slow fall at 5 mA, V | dropout | 1.301 | ss_temp_-40 | 1.31 | ff_temp_125 |
+| output error at 5 mA with the supply 10 mV above the clearing level, against light load, % | dropout | -0.06029 | ss_temp_-40 | 0.1602 | ff_temp_125 |
+| lowest drain voltage of the inp tail half, V | vout | 0.2466 | ss_temp_-40_vdd_1.5_sample_8 | 0.4344 | ff_temp_125_vdd_3.3_sample_21 |
+| lowest drain voltage of the inn tail half, V | vout | 0.2418 | ss_temp_-40_vdd_1.5_sample_11 | 0.4411 | ff_temp_125_vdd_3.3_sample_18 |
+| boost sensor gate-source voltage at rest, mV | vout | -51.9 | ss_temp_125_vdd_3.3_sample_9 | -21.2 | ff_temp_-40_vdd_1.5_sample_6 |
+| boost peak pull-down current, uA | loadstep | 7.22 | tt_temp_-40_vdd_1.5_sample_10 | 50.38 | tt_temp_125_vdd_3.3_sample_5 |
+| boost peak pull-down current on the regulation steps, uA | regulation | 0.0007826 | ss_vdd_1.5 | 9.127 | ss_temp_125_vdd_3.3 |
+| overshoot on the 3 mA to 50 uA step, mV | loadstep | 95.14 | ss_temp_-40_vdd_3.3 | 259.7 | ss_temp_125_vdd_1.5 |
+| loop unity-gain frequency, Hz | loopgain | 2.562e+04 | ss_temp_125_vdd_1.5 | 3.583e+05 | tt_temp_-40_vdd_3.3 |
+| loop gain margin, dB | loopgain | 7.988 | ss_temp_-40_vdd_3.3 | 59.13 | ss_temp_125_vdd_1.5 |
+| DC loop gain, dB | loopgain | 88.53 | ss_temp_125_vdd_1.5 | 126.6 | ff_temp_-40_vdd_3.3 |
+| supply rejection at 1 kHz, dB | psrr | 29.59 | ss_temp_125_vdd_1.5 | 33.44 | ff_temp_-40_vdd_3.3 |
+| largest VIN minus pg before the reference is up, V | startup | 0.2652 | ff_iload_10u_temp_125_vdd_1.5 | 0.7406 | ss_iload_5m_temp_-40_vdd_3.3 |
+| lowest output during start-up, V | startup | -0.008535 | ff_iload_5m_temp_125_vdd_3.3 | 0 | tt_iload_10u_temp_125_vdd_2.5_sample_5 |
 
-From `signoff run signoff/ldo_core.toml` in the same check, verdict PASS, 373 s wall time on 8 cores, with DRC, LVS and extraction of the drawn core:
+From `signoff run signoff/ldo_core.toml` in the same check, verdict PASS, 669 s wall time on 8 cores, with DRC, LVS and extraction of the drawn core:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst loop phase margin over loads of 10 uA to 5 mA with 100 pF, with ldo_core drawn and extracted | at least 45 | 46.053 | deg | ss temp=-40 vdd=3.3 | 46.053 | 90.115 | met |
+| worst loop phase margin over loads of 10 uA to 5 mA with 100 pF, with ldo_core drawn and extracted | at least 45 | 50.431 | deg | ss temp=-40 vdd=3.3 | 50.431 | 91.745 | met |
 <!-- end of results -->
 
 The rows still open are listed in signoff/pending with their reasons: the output on supply edges and after load releases. The causes and the attempts made are in doc/design_notes.rst.
@@ -107,7 +116,7 @@ On a fresh machine with the PDK, ngspice 45, OpenVAF, Magic, netgen, KLayout's P
 
 ```
 make sim BENCH=loadstep CORNER=ss       # the load step at the slow corner, under a minute
-make check                              # the tests and the whole sign-off, about 25 minutes
+make check                              # the tests and the whole sign-off, about 40 minutes
 ```
 
 `make check` is the test command. It runs the tests (tclsh tests/run.tcl), draws ldo_core, measures two kit rules on it (scripts/kit_rules.py) and then runs `signoff run` on every configuration in signoff/: signoff/ldo.toml for the regulator and signoff/ldo_core.toml for the drawn core. The benches of the rows are iq, vout, regulation, dropout, loopgain, loadstep, line, startup, psrr, dip, release, edges and model, and the corners are tt, ss and ff. The zout, noise and train benches have no row and run in `make records`. Every row of signoff/ldo.toml runs with the extracted ldo_core and the schematics of ldo_bias, ldo_pass and ldo_div, which keep estimated wire loads.
@@ -120,21 +129,21 @@ The other targets:
 |---|---|---|
 | `make test` | the tests alone | seconds |
 | `make layout` | build/gds/ldo_core.gds from layout/ldo_core.tcl | seconds |
-| `make drc lvs pex` | one whole run of signoff/ldo_core.toml, with DRC, LVS, extraction, the loop-gain row on the extracted core and the planted layout fault, and its reports in build/signoff/ldo_core, then build/extracted/ldo_core.spice. Any of the three names, alone or together, makes this one run. | about 6 minutes |
+| `make drc lvs pex` | one whole run of signoff/ldo_core.toml, with DRC, LVS, extraction, the loop-gain row on the extracted core and the planted layout fault, and its reports in build/signoff/ldo_core, then build/extracted/ldo_core.spice. Any of the three names, alone or together, makes this one run. | about 10 minutes |
 | `make kit_rules` | two kit rules on the drawn core | seconds |
 | `make layout_png` | doc/ldo_core_layout.png | seconds |
 | `make model` | the model against the transistors at one corner, CORNER=tt by default | about 2 minutes |
 | `make records` | psrr, zout and noise at every corner, the transistor train at tt and the model train at every corner | about 6 minutes |
-| `make signoff` | every configuration in signoff/, as in `make check` without the tests and the kit rules | about 25 minutes |
+| `make signoff` | every configuration in signoff/, as in `make check` without the tests and the kit rules | about 40 minutes |
 | `make results` | the Results table above, from the last whole run | seconds |
-| `make plots` | doc/plots from the last whole run | seconds, or about 25 minutes when `make signoff` runs first |
-| `make datasheet` | doc/plots and doc/datasheet.md from the last whole run and the records | seconds, or up to about 31 minutes when `make signoff` and `make records` run first |
+| `make plots` | doc/plots from the last whole run | seconds, or about 40 minutes when `make signoff` runs first |
+| `make datasheet` | doc/plots and doc/datasheet.md from the last whole run and the records | seconds, or up to about 46 minutes when `make signoff` and `make records` run first |
 
 `make plots` and `make datasheet` run `make signoff` first when build/signoff/ldo holds no whole run, and `make datasheet` runs `make records` when build/records holds none. Each says so on stderr before it starts.
 
 `make model` compiles model/ldo.va, fits its parameters at one corner from block runs of the transistor netlist (bench/model.tcl) and prints them with the undershoot of the model and of the transistors on the same load step. `make records` writes build/records/psrr.csv, zout.csv, noise.csv, train_tt_transistors.csv and train_model.csv, each headed by the run folders it comes from. `make datasheet` draws doc/plots with scripts/plots.tcl and writes doc/datasheet.md with scripts/datasheet.tcl from doc/datasheet.in. It stops with an error when an input file, column, row or parameter is missing.
 
-In CI, .ci/run does the whole job in about 25 minutes:
+In CI, .ci/run does the whole job in about 40 minutes:
 
 ```
 bash .ci/run                            # installs the Debian packages, then runs make check and make plots
