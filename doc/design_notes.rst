@@ -41,6 +41,12 @@ Start-up settling
 Time step at run's edge
    With ten units of feedforward, two runs of the whole run with the extracted core stopped with a time step too small at vref, both at tt and 125 C at the instant the run latch switched (regulation testbench at 3.3 V, and startup testbench at 2.5 V and 5 mA, sample 7), 1.5 to 1.7 us after the supply ramp ended. Both decks stopped the same way when run again alone. The latch output run_n had no wire load, unlike every other node of the latch, and with 20 fF on it both decks ran to the end. Method trap or an abstol of 1e-13 also let the regulation deck end, and maxord=2 did not, so the simulator options are unchanged.
 
+Operating point of the loopgain testbench
+   The loopgain testbench takes its operating point from the state 200 us after a supply step (optran). The soft-start diode XMFD discharges Css with a current that falls roughly as 1/t, and the feedforward copies it into drive and nd, so that state still moves slowly. With the same deck at ss, -40 C, 3.3 V and 10 uA on the extracted core, the drive/pg margin was 36.4 degrees from a 40 us transient, 43.5 degrees from 60 us and 50.43 degrees from 200 us, and the output of the operating point 1.1957, 1.1991 and 1.2002 V (one-off runs of the deck of the sign-off run). A transient step of 1 us or 0.4 us instead of 0.1 us changed the margins by under 0.01 degrees. The margin printed is that of the state 200 us after power-up, and the trend suggests it rises further as Css empties, which was not run. Within about 100 us of power-up the loop at light load has less margin than the row shows, and settled_ripple and the start-up rows are what hold it there.
+
+Heavy step at ss
+   The model train at ss stopped ``make records``: after the step from 10 uA to 5 mA the output still moved by 2.66 mV over the last 5 us of the 40 us hold. The transistor train at ss (train testbench on the extracted core at 1.5 V and -40 C, one-off ``signoff sim`` run) does the same: the output falls to 1.041 V, climbs at about 9 mV/us, overshoots to 1.234 V about 20 us after the edge and still moves by 2.08 mV at the end of the hold. A climb of 9 mV/us is Cm of 24 pF discharged by about 0.2 uA, which points to the pass gate falling at the rate of M6 alone, with the boost not firing. The holds of the train are now 60 us, so that each transition of the record starts from a settled output. The dip below 1.08 V misses the plan's window for load steps within 10 uA to 5 mA, no row holds that step, and it is listed in signoff/pending (heavy_step_window). The 24 pF of Cm makes the climb about 20% slower than the 20 pF of revision 2.
+
 Crossings
    The crossings of process against passives were run again on revision 3, outside the sign-off, from a copy of the tree whose ss corner takes bcs passives and whose ff corner takes wcs passives, with ``signoff sim`` of the iq, vout, regulation, dropout, loopgain, loadstep and startup testbenches at both supply and temperature ends on the schematic. The vout testbench ran with the ten units of feedforward that the circuit has, the others with seven (Start-up settling), which changes only the start-up figures. Every row those testbenches hold was met, undershoot_stretch aside. The worst figures over both crossings: ground current 11.64 uA (ff with wcs passives, where the row does not apply), noload_ripple 0.297 mV, function 0.171%, settled_ripple 0.062 mV, dropout 117.9 mV with pass_error_pct at most 0.170% and run clearing at 1.30 to 1.31 V, phase margin 55.48 degrees (ss with bcs passives, 125 C, 3.3 V), cc_pm_deg 60.4 degrees, undershoot 177.3 mV, start-up settling 44.1 us with 1.238 V of overshoot, and output accuracy from 1.1749 to 1.2255 V at 3 sigma of 30 samples (ff with wcs passives and 3.3 V, at -40 and 125 C; 1.1771 to 1.2229 V at ss with bcs passives).
 

@@ -2,7 +2,7 @@ namespace eval train_load {
     variable loads {10u 10e-6 50u 50e-6 300u 300e-6 1m 1e-3 3m 3e-3 5m 5e-3}
     variable off_until 80e-6
     variable edge 1e-6
-    variable hold 40e-6
+    variable hold 60e-6
 }
 
 # Every ordered pair of loads comes once, along an Euler circuit of the

@@ -38,7 +38,7 @@ drive holds the drains of stage 2, the boost, the hold-off and the soft-start fe
 ## Results
 
 <!-- results: written by scripts/results.tcl -->
-From `signoff run signoff/ldo.toml` on commit 21df09f with uncommitted changes, finished 2026-12-25 00:56 UTC, verdict OPEN, 1683 s wall time on 8 cores. ldo_core is extracted from its layout in every row, and ldo_bias, ldo_pass and ldo_div are schematics with estimated wire loads, which is why signoff's status reads "on the schematic". The benches that cost the most CPU time were loopgain (58.5 min), vout (50.2 min), dip (41.0 min), loadstep (22.1 min) and release (11.5 min), each the sum of its single-threaded simulation runs.
+From `signoff run signoff/ldo.toml` on commit 35e4a9d, finished 2026-12-25 02:22 UTC, verdict OPEN, 1618 s wall time on 8 cores. ldo_core is extracted from its layout in every row, and ldo_bias, ldo_pass and ldo_div are schematics with estimated wire loads, which is why signoff's status reads "on the schematic". The benches that cost the most CPU time were loopgain (57.8 min), dip (41.5 min), loadstep (29.5 min), vout (29.2 min) and release (13.3 min), each the sum of its single-threaded simulation runs.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -63,7 +63,7 @@ From `signoff run signoff/ldo.toml` on commit 21df09f with uncommitted changes, 
 | worst hold slack of the routed trim logic over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | violations left in the trim logic after detailed routing | at most 0 |  |  |  |  |  | not measured |
 | peak-to-peak output over the last 5 us of each load (10 uA, 50 uA, 300 uA, 1 mA, 3 mA, 5 mA), so that an inner loop hidden behind the loop-gain break shows as ringing | at most 2 | 0.064585 | mV | ff vdd=3.3 | 0.00029963 | 0.064585 | met on the schematic |
-| phase margin of the cc loop at its last unity-gain crossing, opened at the cc plate with the main loop closed, 10 uA to 5 mA | at least 45 | 53.676 | deg | ss temp=-40 vdd=3.3 | 53.676 | 107.51 | met on the schematic |
+| smallest phase margin of the cc loop over its unity-gain crossings, opened at the cc plate with the main loop closed, 10 uA to 5 mA | at least 45 | 53.676 | deg | ss temp=-40 vdd=3.3 | 53.676 | 107.51 | met on the schematic |
 | highest output during and after a 10 us supply ramp from 0 V to 1.5 V or 3.3 V | at most 1.32 | 1.2279 | V | ff iload=5m temp=-40 vdd=1.5 | 1.2002 | 1.2279 | met on the schematic |
 | time from the start of a supply ramp to 1.5 V or 3.3 V until the output stays within 1% of its final value | at most 50 | 48.258 | us | ss iload=5m temp=-40 vdd=1.5 | 22.241 | 48.258 | met on the schematic |
 | peak-to-peak output from 150 us to 200 us after power-up at no load, where a limit cycle would show | at most 1 | 0.32572 | mV | tt temp=125 vdd=3.3 | 0.032155 | 0.32572 | met on the schematic |
@@ -99,14 +99,14 @@ Other figures of the same run, which no row judges:
 | largest VIN minus pg before the reference is up, V | startup | 0.2652 | ff_iload_10u_temp_125_vdd_1.5 | 0.7406 | ss_iload_5m_temp_-40_vdd_3.3 |
 | lowest output during start-up, V | startup | -0.008535 | ff_iload_5m_temp_125_vdd_3.3 | 0 | tt_iload_10u_temp_125_vdd_2.5_sample_5 |
 
-From `signoff run signoff/ldo_core.toml` in the same check, verdict PASS, 669 s wall time on 8 cores, with DRC, LVS and extraction of the drawn core:
+From `signoff run signoff/ldo_core.toml` in the same check, verdict PASS, 554 s wall time on 8 cores, with DRC, LVS and extraction of the drawn core:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | worst loop phase margin over loads of 10 uA to 5 mA with 100 pF, with ldo_core drawn and extracted | at least 45 | 50.431 | deg | ss temp=-40 vdd=3.3 | 50.431 | 91.745 | met |
 <!-- end of results -->
 
-The rows still open are listed in signoff/pending with their reasons: the output on supply edges and after load releases. The causes and the attempts made are in doc/design_notes.rst.
+The rows still open are listed in signoff/pending with their reasons: the output on supply edges and after load releases, and the dip of a step from 10 uA to 5 mA at ss, which no row holds yet. The causes and the attempts made are in doc/design_notes.rst.
 
 Only a verdict of SIGNOFF PASS is signed off. Rows that are not met yet, and parts of the specification that are not built yet, are listed in signoff/pending with their reasons, and `make check` prints that list.
 
