@@ -244,7 +244,7 @@ No-load oscillation
    With a 1 uA divider the loop oscillated at no load (phase margin -15 degrees), because the output pole at 1 uA through the pass device fell below the crossover. The divider draws 3 uA (six units of 67 kOhm).
 
 No-load limit cycle
-   A boost sensor of 10 um by 0.5 um fired on the slow droop at no load and set up a 250 mV limit cycle, since stage 2 pulls pg down with only 0.1 uA and the boost latched through its tail device. The sensor is 4 um by 1 um, which removed it at every corner.
+   A boost sensor of 10 um by 0.5 um fired on the slow droop at no load and set up a 250 mV limit cycle, since stage 2 pulls pg down with only 0.1 uA and the boost latched through its tail device. The sensor is 4 um by 1 um, which removed it at the corners and range ends that noload_ripple runs. At no load the output still limit-cycles at ss with 3.3 V inside the temperature range. The pass device then carries only the divider's current, M5 lifts pg to VIN and turns it off, and the boost fires only once the output has fallen.
 
 Operating point of the AC testbenches
    Newton iteration and gmin or source stepping found non-regulating solutions (1.156 V at ss, 3.3 V and 10 uA) or failed at other corners. The loopgain and psrr testbenches take the operating point from a 200 us transient from a supply step (``optran``), so that the self-biased reference and the hold-off start as they do at power-up. They load the output through a source that fades out below 1 V, so that the transient does not drag the output far below ground, and give no phase margin or rejection unless the output sits within 20 mV of 1.2 V.
@@ -280,7 +280,7 @@ On a 10 us ramp to 2.5 V the output overshot to 1.50 to 1.67 V at every corner. 
    * - Tail doubled to 4 uA, and with Cc cut to 5 pF
      - 1.49 and 1.45 V at tt
 
-A second cause was found later. The reference is up at a VIN of about 1.0 V, and XMHOLD then charges XCHOLD at about the slope of the ramp, so the hold-off never fully holds pg while the boost (output low, n1 high) sinks 9 to 26 uA against it. Revision 2 releases the pass gate through run only once VIN has stopped rising, holds the boost off while run is low and brings the output up along a soft start, which meets both start-up rows at every corner and temperature end.
+A second cause was found later. The reference is up at a VIN of about 1.0 V, and XMHOLD then charges XCHOLD at about the slope of the ramp, so the hold-off never fully holds pg while the boost (output low, n1 high) sinks 9 to 26 uA against it. Revision 2 releases the pass gate through run only once VIN rises slower than the slope detector's threshold, holds the boost off while run is low and brings the output up along a soft start, which meets both start-up rows at every corner and temperature end. On a ramp slower than the threshold run sets while VIN still rises, and the output then follows the supply slope until the ramp ends, for the cause that keeps supply_edge_high open (Revision 3 attempts).
 
 Slow recovery after load steps in the first cut
 -----------------------------------------------

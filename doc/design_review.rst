@@ -105,7 +105,7 @@ The first cut was measured on the schematic and its large-signal faults were tra
    * - C1
      - On a 10 us ramp at ff the boost sinks 9 to 26 uA against the hold-off while XMHOLD charges XCHOLD at about the ramp's slope, so the pass device conducts early (1.445 V).
      - blocks startup_overshoot
-     - run releases drive only once the reference is up and VIN has stopped rising. XMSENSE holds the boost off while run is low, and the output follows a soft start.
+     - run releases drive only once the reference is up and VIN rises slower than the slope detector's threshold. XMSENSE holds the boost off while run is low, and the output follows a soft start.
      - startup rows at every corner and both temperature ends, startup_ends rows at 1.5 and 3.3 V, startup_mismatch rows. All met (highest peak 1.235 V, longest settling 48.5 us).
    * - C2
      - The boost peaks at 1.5 to 3 uA at ss, -40 C and 1.5 V, so recoveries take 30 us and the start-up settles in 66 us.
@@ -140,7 +140,7 @@ The first cut was measured on the schematic and its large-signal faults were tra
    * - R2-1
      - The mirror copies Cc dVIN/dt into n1 on a supply edge, more than the first cut's tail half.
      - blocks the supply-edge rows and start-up
-     - Tail halves of 2.5 uA (Cc S is 1.8 uA at 0.18 V/us). Release only once VIN stops rising.
+     - Tail halves of 2.5 uA (Cc S is 1.8 uA at 0.18 V/us). Release only once VIN rises slower than the slope detector's threshold.
      - start-up rows met. The residue (Cc - C_n1) S is not absorbed, and the supply-edge rows are open.
    * - R2-2
      - A break between ldo_core's pg and the pass gate leaves a positive loop through Cm closed.
@@ -206,7 +206,7 @@ The description of revision 2 in the design notes was read against the specifica
 Third round
 -----------
 
-The landed revision 2 was measured with ldo_core extracted (L1 to L8), and the plan of revision 3 was read once more by hand (R3-5 is the finding of that reading on the large-signal control; the others concern the output trim, which is not built yet). Figures are those of the sign-off run in README.md (Results) unless a testbench run is named.
+The landed revision 2 was measured with ldo_core extracted (L1 to L8, and L9 on revision 3), and the plan of revision 3 was read once more by hand (R3-5 is the finding of that reading on the large-signal control; the others concern the output trim, which is not built yet). Figures are those of the sign-off run in README.md (Results) unless a testbench run is named.
 
 .. list-table::
    :header-rows: 1
@@ -257,6 +257,11 @@ The landed revision 2 was measured with ldo_core extracted (L1 to L8), and the p
      - blocks the first command of README.md
      - sim builds the layout, runs no samples unless SAMPLES asks, and checks names exactly.
      - tests/make.test, and the first command of README.md on a fresh clone (.ci/run on a clean clone).
+   * - L9
+     - At no load, ss, 3.3 V, the output limit-cycles inside the temperature range. On ramps slower than the slope detector's threshold, run sets while VIN rises.
+     - misses no row
+     - Claims narrowed.
+     - One-off iq and startup testbench runs. Both remain.
    * - R3-5
      - A detector ending on pg would sit outside the drive/pg break and inside the vfb break, so the two margins would describe different loops.
      - can hide a fault

@@ -7,9 +7,9 @@ inure-rail is a capacitor-less low-dropout regulator for the always-on 1.2 V dom
 
 | Pin | Direction | Range | Requirements |
 |---|---|---|---|
-| vin | supply input | 1.5 to 3.3 V | The cell rail. Regulation starts once vin has risen above 1.45 V and stopped rising, and stops when vin falls below 1.3 V. |
+| vin | supply input | 1.5 to 3.3 V | The cell rail. Regulation starts once vin is above 1.45 V and rises slower than the slope detector's threshold, and stops when vin falls below 1.3 V. On a ramp slower than that threshold regulation starts while vin still rises, and the output can exceed 1.32 V until the ramp ends (see `supply_edge_high`). |
 | vref | input | 1.0 V | The reference, from a source of about 10 kOhm (the testbenches use 10 kOhm of rppd). It must be present before the regulator is loaded, because with vref at 0 V run is set and the output rests at up to 0.58 V at 10 uA. |
-| vout | output | 1.2 V, 10 uA to 5 mA | 100 pF to vss on chip. Every testbench places a 100 pF MIM capacitor here, and the loop is judged with it. |
+| vout | output | 1.2 V, 10 uA to 5 mA | 100 pF to vss on chip. Every testbench places a 100 pF MIM capacitor here, and the loop is judged with it. At no load the output can fall into a limit cycle (see Ground current). |
 | vss | ground | 0 V | Common to vin, vref and the load. |
 
 ## Specification
@@ -86,11 +86,11 @@ signoff/pending also lists these open items, which are not rows of the specifica
 
 A two-stage error amplifier drives the gate of a PMOS pass device. Stability comes from indirect Miller compensation, with Cc and Rz from the output into the mirror's diode node nd (Cc's plate is the port cc of ldo_core, joined to vout in ldo), and from an inner Miller capacitor Cm from the pass gate to the output. Four transistors inside the amplifier's own branches form the slew-rate boost. When the output drops, they pull the pass gate down hard, and they carry no standing current of their own.
 
-The input pair is split by 590 kOhm of rppd between the halves of its tail, which lowers its transconductance to about 3 uA/V. The resistor carries no DC current, so the tail keeps its headroom at 1.5 V. Each tail half carries 2.5 uA. A 1.4 pF capacitor in series with 800 kOhm on n1 puts the pole of the Cc loop below the output pole at light load. Stage 2 sinks 0.33 uA, and the loop opened at the feedback input crosses over at 25.6 to 41.2 kHz. The divider draws 3 uA, which also keeps the output pole above the crossover at no load.
+The input pair is split by 590 kOhm of rppd between the halves of its tail, which lowers its transconductance to about 3 uA/V. The resistor carries no DC current, so the tail keeps its headroom at 1.5 V. Each tail half carries 2.5 uA. A 1.4 pF capacitor in series with 800 kOhm on n1 puts the pole of the Cc loop below the output pole at light load. Stage 2 sinks 0.33 uA, and the loop opened at the feedback input crosses over at 25.6 to 41.2 kHz. The divider draws 3 uA.
 
 The boost sensor is a PMOS from n1 to a small diode, with its gate on nd. In steady state n1 sits just below nd and the sensor is off. A drop at the output opens it through Cc and the pair. The diode is mirrored 40 times onto the pass gate and 0.75 times into the tail.
 
-ldo_bias sequences the start. Its output run stays low until the reference is up, vin has risen above 1.45 V and vin has stopped rising. A latch then holds run through later supply edges until vin falls below 1.3 V, which is above the supply at which the pass device drops out. While run is low, the pass gate is held at vin and the boost is held off. When run rises, the pair sees the reference through a soft start of 1 MOhm and 4 pF. The charging current of the soft-start capacitor is mirrored into the pass-gate drive and into nd, so the loop follows the rising output without slewing.
+ldo_bias sequences the start. Its output run stays low until the reference is up, vin has risen above 1.45 V and vin rises slower than the slope detector's threshold. A latch then holds run through later supply edges until vin falls below 1.3 V, which is above the supply at which the pass device drops out. While run is low, the pass gate is held at vin and the boost is held off. When run rises, the pair sees the reference through a soft start of 1 MOhm and 4 pF. The charging current of the soft-start capacitor is mirrored into the pass-gate drive and into nd, so the loop follows the rising output without slewing.
 
 ## Regulation and output accuracy
 
@@ -182,7 +182,7 @@ The iq testbench powers the regulator up at no load and averages the supply curr
 
 Figures from the whole run, run folders in build/signoff/ldo/spec/iq.
 
-`ground_current` is met with 10.061 uA at tt, 2.5 V, 27 °C against the specification's limit of at most 14 uA. The ground current exceeds 14 uA at the ends of the range, with 15.18 uA at ff, 1.5 V, 125 °C and 15.82 uA at ff, 3.3 V, 125 °C. The specification states its limit at the typical corner only, so these runs are not judged. `noload_ripple` is met with 0.32572 mV at tt, 3.3 V, 125 °C against the specification's limit of at most 1 mV.
+`ground_current` is met with 10.061 uA at tt, 2.5 V, 27 °C against the specification's limit of at most 14 uA. The ground current exceeds 14 uA at the ends of the range, with 15.18 uA at ff, 1.5 V, 125 °C and 15.82 uA at ff, 3.3 V, 125 °C. The specification states its limit at the typical corner only, so these runs are not judged. `noload_ripple` is met with 0.32572 mV at tt, 3.3 V, 125 °C against the specification's limit of at most 1 mV. At no load the output limit-cycles at ss with 3.3 V inside the temperature range (at 0 °C, for one), which `noload_ripple` does not run. From 10 uA it regulates.
 
 ## Dropout
 
@@ -290,6 +290,8 @@ No row judges the overshoot of this testbench. Its release from 3 mA to 50 uA is
 ## Start-up
 
 The startup testbench ramps the supply from 0 V in 10 us, to 2.5 V at every corner and to 1.5 V and 3.3 V at the supply ends, with a resistive load of 10 uA or 5 mA. Settling is the time from the start of the ramp until the output stays within 1% of its final value. The reference current and the current left in the reference's start-up device are read at 160 us.
+
+These rows hold for the 10 us ramp. On slower ramps regulation can start while vin still rises, and the output can then exceed 1.32 V until the ramp ends.
 
 ![Start-up on a 10 us ramp to 2.5 V, 10 uA load](plots/startup_10u.png)
 
